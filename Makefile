@@ -1,0 +1,38 @@
+# fanmash build and benches
+
+PYTHON ?= python3
+CORNER ?= tt
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = fanmash_ota fanmash_tgate fanmash_comparator fanmash_dac fanmash_vtoi \
+	fanmash_vco fanmash_bias
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test signoff bench crossings clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist a leaf schematic as a subcircuit, keeping junction areas
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists
+	signoff run signoff/fanmash.toml
+
+# one bench at one corner while designing: make bench BENCH=dc_pos CORNER=ss_cold
+bench: netlists
+	signoff sim signoff/fanmash.toml $(BENCH) --corner $(CORNER)
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""fanmash measurement, trim search and modulator model."""

@@ -1,0 +1,90 @@
+"""Edges, frequencies and sampled bits from simulated waveforms."""
+
+import numpy as np
+
+
+def _waveform(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite waveform")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+    return time, values
+
+
+def rising_edges(time, values, threshold):
+    """Interpolated times where the waveform rises through the threshold."""
+    time, values = _waveform(time, values)
+    above = values >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, values, threshold, start, stop, least_periods=2):
+    """Mean frequency from the rising edges inside [start, stop]."""
+    edges = rising_edges(time, values, threshold)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < least_periods + 1:
+        raise ValueError(f"only {edges.size} edges between {start:.3g} and {stop:.3g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def sample_bits(time, values, threshold, instants):
+    """Logic level of the waveform at each instant."""
+    time, values = _waveform(time, values)
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("sampling instant outside the waveform")
+    levels = np.interp(instants, time, values)
+    return (levels >= threshold).astype(int)
+
+
+def counts_in_window(frequency_hz, window_cycles=16384, clock_hz=80e6):
+    """XOR pulses that a ring at this frequency gives in the count window."""
+    if not np.isfinite(frequency_hz) or frequency_hz <= 0:
+        raise ValueError(f"bad ring frequency {frequency_hz}")
+    if frequency_hz >= clock_hz / 2:
+        raise ValueError("ring above fs2/2, the XOR count folds")
+    return int(round(2 * frequency_hz * window_cycles / clock_hz))
+
+
+def line_deviation_pct_span(inputs, outputs):
+    """Largest deviation from the least-squares line, in % of the output span."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.shape != outputs.shape or inputs.size < 3:
+        raise ValueError("need at least three matching points")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise ValueError("non-finite point")
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    span = abs(slope) * (inputs.max() - inputs.min())
+    if span <= 1e-12 * max(1.0, np.max(np.abs(outputs))):
+        raise ValueError("flat response")
+    return 100.0 * np.max(np.abs(outputs - (slope * inputs + offset))) / span
+
+
+def settle_time(time, values, target, tolerance):
+    """First time after which the waveform stays within target +- tolerance."""
+    time, values = _waveform(time, values)
+    outside = np.nonzero(np.abs(values - target) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ValueError("never settles inside the record")
+    return float(time[last + 1])
+
+
+def running_since(edges, largest_gap, stop):
+    """First edge after which no gap exceeds largest_gap up to stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or stop - edges[-1] > largest_gap:
+        raise ValueError("not running at the end of the record")
+    gaps = np.diff(edges)
+    long = np.nonzero(gaps > largest_gap)[0]
+    return float(edges[0] if long.size == 0 else edges[long[-1] + 1])
