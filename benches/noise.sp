@@ -37,11 +37,6 @@ xint vinp vinn dacp dacn vcm outp outn in_en in_enb cal calb rst rstb ibp vdda v
 lfbp xint.sump outn 1e11
 lfbn xint.sumn outp 1e11
 
-* start the operating point near VCM. With the summing nodes tied to the
-* outputs at DC, a second solution exists with both outputs and the NMOS
-* input pair off.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xint.sump)=0.9 v(xint.sumn)=0.9 v(xint.xota.d1)=0.8 v(xint.xota.d2)=0.8 v(xint.xota.tail)=0.3
-
 * attenuator and comparator loads
 xrap1 outp tapp vss sky130_fd_pr__res_high_po_0p69 l=316.9
 xrap2 tapp vbuf vss sky130_fd_pr__res_high_po_0p69 l=20.09
@@ -59,27 +54,41 @@ op
 noise v(outp,outn) vinp dec 20 10 156.25k 1
 * OTA devices, squared contributions
 let ota2 = 0
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb4.msky130_fd_pr__pfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb5.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb6.msky130_fd_pr__pfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb7.msky130_fd_pr__nfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm0.msky130_fd_pr__nfet_01v8^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm1c.msky130_fd_pr__nfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm2c.msky130_fd_pr__nfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm3a.msky130_fd_pr__pfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm3b.msky130_fd_pr__pfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm4a.msky130_fd_pr__pfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm4b.msky130_fd_pr__pfet_01v8_lvt^2
-let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb4.msky130_fd_pr__pfet_01v8_lvt^2
-let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb5.msky130_fd_pr__nfet_01v8^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm5.msky130_fd_pr__pfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm6.msky130_fd_pr__pfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm7.msky130_fd_pr__nfet_01v8^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xm8.msky130_fd_pr__nfet_01v8^2
-let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt^2
-let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt^2
-let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmc0.msky130_fd_pr__nfet_01v8^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmc1.msky130_fd_pr__nfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmc2.msky130_fd_pr__nfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmc3.msky130_fd_pr__pfet_01v8_lvt^2
 let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmc4.msky130_fd_pr__pfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmr.msky130_fd_pr__pfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmrs.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmsi.msky130_fd_pr__pfet_01v8_lvt^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmsk.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xms1.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xms2.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmsl1.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total.m.xint.xcore.xota.xmsl2.msky130_fd_pr__nfet_01v8^2
+let ota2 = ota2 + noise2.inoise_total_r.xint.xcore.xota.xrl.x0.rbody^2
+let ota2 = ota2 + noise2.inoise_total_r.xint.xcore.xota.xrl.x0.rhead^2
 let ota2 = ota2 + noise2.inoise_total_r.xint.xcore.xota.xrz1.x0.rbody^2
 let ota2 = ota2 + noise2.inoise_total_r.xint.xcore.xota.xrz1.x0.rhead^2
 let ota2 = ota2 + noise2.inoise_total_r.xint.xcore.xota.xrz2.x0.rbody^2

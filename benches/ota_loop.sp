@@ -41,13 +41,12 @@ iinjn 0 gaten dc 0 ac 0
 * DC path for the operating point only: 1e11 H across each C is a short at
 * DC and open above 1 Hz. The full DAC current then flows in it, as it does
 * in C at the same instant of conversion.
-lfbp sump outn 1e11
-lfbn sumn outp 1e11
+lfbp sump fbp 1e11
+lfbn sumn fbn 1e11
 
-* start the operating point near VCM. With the summing nodes tied to the
-* outputs at DC, a second solution exists with both outputs and the NMOS
-* input pair off.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(gatep)=0.9 v(gaten)=0.9 v(xint.xota.d1)=0.8 v(xint.xota.d2)=0.8 v(xint.xota.tail)=0.3
+* output offset for the swing points, 0 V for the loop figures
+vswn outn fbp dc 0
+vswp outp fbn dc 0
 
 * attenuator and comparator loads
 xrap1 outp tapp vss sky130_fd_pr__res_high_po_0p69 l=316.9
@@ -61,7 +60,7 @@ ccmpn outn 0 30f
 
 .control
 set num_threads=1
-save all
+save v(outp) v(outn) v(sump) v(sumn) v(gatep) v(gaten) v(vcm) v(xint.xota.vs) v(xint.xota.tail) v(xint.xota.sub) i(vinjp) i(vinjn) i(vdda)
 op
 let tail = v(xint.xota.tail)
 let vdiff = v(outp) - v(outn)
@@ -69,6 +68,8 @@ let vocm = (v(outp) + v(outn))/2
 echo "op: tail $&tail V, out diff $&vdiff V, out cm $&vocm V"
 let tail_headroom_mv = 1000*v(xint.xota.tail)
 echo "tail_headroom_mv = $&tail_headroom_mv"
+let startup_gate_mv = 1000*v(xint.xota.sub)
+echo "startup_gate_mv = $&startup_gate_mv"
 
 * supply current, from a short transient
 * Shrink the DC paths for the transient, because the 1e11 H stalls the first step.
@@ -130,5 +131,30 @@ let cm_pm_deg = 180 + cmphu
 let cm_ugf_mhz = cmugf/1e6
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* DC gain with each output 0.45 V away from VCM, both signs
+alter vcm acmag=0
+alter vinjp acmag=0.5
+alter vinjn acmag=-0.5
+alter vswp dc=0.45
+alter vswn dc=-0.45
+op
+let vdiff = v(outp) - v(outn)
+echo "op: out diff $&vdiff V"
+ac dec 10 1 100
+let asw = db((v(outp) - v(outn))/(v(gatep) - v(gaten)))
+meas ac gain_pos find asw at=10
+let dc_gain_swing_pos_db = gain_pos
+echo "dc_gain_swing_pos_db = $&dc_gain_swing_pos_db"
+alter vswp dc=-0.45
+alter vswn dc=0.45
+op
+let vdiff = v(outp) - v(outn)
+echo "op: out diff $&vdiff V"
+ac dec 10 1 100
+let asw = db((v(outp) - v(outn))/(v(gatep) - v(gaten)))
+meas ac gain_neg find asw at=10
+let dc_gain_swing_neg_db = gain_neg
+echo "dc_gain_swing_neg_db = $&dc_gain_swing_neg_db"
 .endc
 .end

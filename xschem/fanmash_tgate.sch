@@ -12,9 +12,9 @@ C {devices/ipin.sym} -300 -240 0 0 {name=p4 lab=ENB}
 C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN
-W=40
-L=0.15
-nf=8
+W=64
+L=0.3
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=B}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {lvt, minimum L: standard-Vt devices barely conduct at 0.9 V at ss, -40 C, 1.7 V} 90 -40 0 0 0.25 0.25 {}
+T {lvt, because standard-Vt devices barely conduct at 0.9 V at ss, -40 C, 1.7 V; L = 0.3 um for low off leakage at 125 C} 90 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP
-W=60
-L=0.35
-nf=12
+W=96
+L=0.7
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=B}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=ENB}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=A}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
-T {lvt PMOS at its minimum L, shares the mid-rail conduction} 90 160 0 0 0.25 0.25 {}
+T {lvt PMOS, shares the mid-rail conduction; L = 0.7 um keeps the off leakage near 0.2 nA at ff, 125 C} 90 160 0 0 0.25 0.25 {}
 T {Cw*: estimated wire loads, sized by net length before layout} -300 400 0 0 0.25 0.25 {}
 C {devices/capa.sym} -200 500 0 0 {name=Cw1
 m=1
