@@ -7,7 +7,7 @@ CELLS = fanmash_ota fanmash_tgate fanmash_comparator fanmash_dac fanmash_vtoi \
 	fanmash_vco fanmash_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff bench crossings clean
+.PHONY: all netlists test signoff bench clean
 
 all: netlists
 
@@ -29,10 +29,6 @@ signoff: netlists
 # one bench at one corner while designing: make bench BENCH=dc_pos CORNER=ss_cold
 bench: netlists
 	signoff sim signoff/fanmash.toml $(BENCH) --corner $(CORNER)
-
-# shortest bench of each block at the crossings of the ranges, outside CI
-crossings: netlists
-	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""Whole-core benches on transistors."""
+
+import argparse
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from fanmash import dsp, measure, trim                      # noqa: E402
+from fanmash.ngspice import Session, progress, signoff_environment   # noqa: E402
+
+MAX_STEP = os.environ.get("FANMASH_MAX_STEP", "1n")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CLOCK_PERIOD = 12.5e-9
+FIRST_EDGE = 5e-9
+FS1_EDGES = 8
+STATE_UNIT = 0.4          # V differential per fs1 period of full DAC current
+VCM = 0.9
+FULL_SCALE_V = 1.2
+
+# bench controls, each a PWL source behind 50 ohm
+CONTROLS = ["rst_n", "mode_conv", "cal_drive", "cal_dir", "cal_clamp", "cal_r",
+            "int_rst", "in_en"]
+
+# count window of the short calibration run, in CLK cycles
+SETTLE_EDGES = 8
+WINDOW_EDGES = 24
+
+
+def edge(k):
+    return FIRST_EDGE + k * CLOCK_PERIOD
+
+
+def mid(k):
+    return edge(k) + CLOCK_PERIOD / 2
+
+
+def deck_text(header, netlist, vdd, vddd):
+    trims = "\n".join(
+        f"vt{ring}{bit} t{ring}{bit}_s 0 0\nrt{ring}{bit} t{ring}{bit}_s t{ring}{bit} 1k"
+        for ring in "pn" for bit in range(7))
+    controls = "\n".join(
+        f"v{name} {name}_s 0 pwl(0 0 1 0)\nr{name} {name}_s {name} 50" for name in CONTROLS)
+    trim_pins = " ".join(f"t{ring}{bit}" for ring in "pn" for bit in range(7))
+    return f"""* fanmash whole core
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/fanmash_core.spice
+.option klu
+
+* supplies through their source resistance
+vdda vdda_s 0 pwl(0 {vdd} 1 {vdd})
+rdda vdda_s vdda 0.2
+vddd vddd_s 0 pwl(0 {vddd} 1 {vddd})
+rddd vddd_s vddd 0.2
+
+* references and common mode from the reference buffer, decoupled
+vrefp vrefp_s 0 pwl(0 1.5 1 1.5)
+rrefp vrefp_s vrefp 20
+crefp vrefp 0 50p
+vrefn vrefn_s 0 pwl(0 0.3 1 0.3)
+rrefn vrefn_s vrefn 20
+crefn vrefn 0 50p
+vcm vcm_s 0 pwl(0 {VCM} 1 {VCM})
+rcm vcm_s vcm 20
+ccm vcm 0 50p
+
+* bias current into the pin from its own supply
+vbias bias_s 0 pwl(0 {vdd} 1 {vdd})
+ibias bias_s ibias 10u
+rbias bias_s ibias 10meg
+
+* differential input through 50 ohm
+vinp vinp_s 0 {VCM}
+rinp vinp_s vinp 50
+vinn vinn_s 0 {VCM}
+rinn vinn_s vinn 50
+
+* fs2 clock with 100 ps edges
+vclk clk_s 0 pulse(0 {vddd} {FIRST_EDGE - 50e-12} 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})
+rclk clk_s clk 50
+
+{controls}
+
+{trims}
+
+xdut vinp vinn vcm vrefp vrefn ibias clk rst_n mode_conv cal_drive cal_dir cal_clamp cal_r
++ int_rst in_en {trim_pins} y1 clk1 y2p y2n vdda vddd 0 fanmash_core
+
+* next-stage loads on the outputs
+xly1 y1 0 0 vddd vddd ly1 sky130_fd_sc_hd__inv_1
+xlclk1 clk1 0 0 vddd vddd lclk1 sky130_fd_sc_hd__inv_1
+xly2p y2p 0 0 vddd vddd ly2p sky130_fd_sc_hd__inv_1
+xly2n y2n 0 0 vddd vddd ly2n sky130_fd_sc_hd__inv_1
+.end
+"""
+
+
+class Core:
+    """The whole core in one ngspice session."""
+
+    def __init__(self, run_dir, vdd, vddd, header, netlist):
+        self.vdd = vdd
+        self.vddd = vddd
+        path = os.path.join(run_dir, "core.sp")
+        with open(path, "w") as handle:
+            handle.write(deck_text(header, netlist, vdd, vddd))
+        self.log = open(os.path.join(run_dir, "ngspice.log"), "w")
+        self.session = Session(self.log)
+        self.session.load(path)
+        self.runs = 0
+
+    def set_trim(self, code_p, code_n):
+        for ring, code in (("p", code_p), ("n", code_n)):
+            for bit in range(7):
+                level = self.vddd if (code >> bit) & 1 else 0.0
+                self.session.command(f"alter vt{ring}{bit} dc = {level}")
+
+    def set_controls(self, events):
+        """events: name -> list of (time, level) steps; levels are 0 or 1."""
+        for name in CONTROLS:
+            points = [0.0, 0.0]
+            level = 0
+            for when, value in sorted(events.get(name, [])):
+                if when == 0:
+                    points = [0.0, value * self.vddd]
+                else:
+                    points += [when, level * self.vddd, when + 100e-12, value * self.vddd]
+                level = value
+            values = " ".join(f"{p:.6g}" for p in points)
+            self.session.command(f"alter @v{name}[pwl] = [ {values} ]")
+
+    def set_input(self, differential, frequency=0.0):
+        half = differential / 2
+        for name, sign in (("vinp", 1), ("vinn", -1)):
+            if frequency:
+                self.session.command(f"alter @{name}[sin] = [ {VCM} {sign * half} {frequency} 0 ]")
+            else:
+                self.session.command(f"alter {name} dc = {VCM + sign * half}")
+
+    def transient(self, stop, saves):
+        self.session.command("destroy all")
+        self.session.command("save " + " ".join(saves))
+        self.session.command(f"tran 20p {stop:.6g} 0 {MAX_STEP}")
+        self.runs += 1
+        return {name: self.session.vector(name) for name in ["time"] + saves}
+
+
+def level_events(start, direction):
+    """Reset, one fs1 period of DAC drive, one CLK cycle of clamp, then hold."""
+    return {
+        "int_rst": [(mid(start - 1), 1), (mid(start + 3), 0)],
+        "cal_clamp": [(mid(start - 1), 1), (mid(start + 5), 0), (mid(start + 13), 1),
+                      (mid(start + 14), 0)],
+        "cal_r": [(mid(start + 5), 1), (mid(start + 13), 0)],
+        "cal_drive": [(mid(start + 5), 1), (mid(start + 13), 0)],
+        "cal_dir": [(mid(start + 5), direction), (mid(start + 13), 0)],
+    }
+
+
+def merge(*event_sets):
+    merged = {}
+    for events in event_sets:
+        for name, steps in events.items():
+            merged.setdefault(name, []).extend(steps)
+    return merged
+
+
+LEVEL_EDGES = 15 + SETTLE_EDGES + WINDOW_EDGES
+
+
+def calibration_run(core, code_p, code_n):
+    """Counts at levels A and B, scaled to the 16384-cycle window."""
+    start_a = 2
+    start_b = start_a + LEVEL_EDGES + 1
+    events = merge({"rst_n": [(mid(0), 1)]}, level_events(start_a, 1), level_events(start_b, 0))
+    core.set_controls(events)
+    core.set_trim(code_p, code_n)
+    core.set_input(0.0)
+    stop = edge(start_b + LEVEL_EDGES)
+    data = core.transient(stop, ["xdut.xs2.rp", "xdut.xs2.rn", "xdut.outp", "xdut.outn"])
+
+    counts = {}
+    states = {}
+    for level, start in (("a", start_a), ("b", start_b)):
+        first = edge(start + 15 + SETTLE_EDGES)
+        last = edge(start + 15 + SETTLE_EDGES + WINDOW_EDGES)
+        for ring in ("p", "n"):
+            f = measure.frequency(data["time"], data[f"xdut.xs2.r{ring}"], core.vdd / 2,
+                                  first, last, least_periods=1)
+            counts[level + ring] = measure.counts_in_window(f)
+        inside = (data["time"] >= first) & (data["time"] <= last)
+        states[level] = float(np.mean(data["xdut.outp"][inside] - data["xdut.outn"][inside]))
+    difference = (counts["ap"] - counts["an"]) - (counts["bp"] - counts["bn"])
+    return difference, states
+
+
+def search(core):
+    def measure_codes(code_p, code_n):
+        difference, _ = calibration_run(core, code_p, code_n)
+        progress(f"  codes {code_p}/{code_n}: C_A - C_B = {difference}")
+        return difference
+    return trim.search(measure_codes)
+
+
+def conversion_run(core, differential, frequency, fs1_cycles):
+    """Run conversion and return the three streams, one value per fs2 interval."""
+    warmup = 4
+    first = 7 + FS1_EDGES * warmup
+    intervals = FS1_EDGES * fs1_cycles + 22
+    events = {"rst_n": [(mid(0), 1)], "int_rst": [(0, 1), (mid(3), 0)],
+              "mode_conv": [(0, 1)], "in_en": [(0, 1)]}
+    core.set_controls(events)
+    core.set_input(differential, frequency)
+    stop = edge(first + intervals + 1) + 1e-9
+    data = core.transient(stop, ["y1", "y2p", "y2n", "xdut.outp", "xdut.outn",
+                                 "i(vdda)", "i(vddd)"])
+
+    # y1 and the XOR bits describe the interval that ends at the sampling edge
+    ends = edge(np.arange(first + 1, first + intervals + 1))
+    threshold = core.vddd / 2
+    y1 = 2 * measure.sample_bits(data["time"], data["y1"], threshold, ends - 2e-9) - 1
+    y2p = measure.sample_bits(data["time"], data["y2p"], threshold, ends + CLOCK_PERIOD - 2e-9)
+    y2n = measure.sample_bits(data["time"], data["y2n"], threshold, ends + CLOCK_PERIOD - 2e-9)
+
+    window = (data["time"] >= edge(first)) & (data["time"] <= ends[-1])
+    t = data["time"][window]
+    current = -(data["i(vdda)"][window] + data["i(vddd)"][window])
+    idd = float(np.trapezoid(current, t) / (t[-1] - t[0]))
+    state = data["xdut.outp"][window] - data["xdut.outn"][window]
+    return y1, y2p, y2n, idd, float(np.max(np.abs(state)))
+
+
+def conversion_step(core, fs1_cycles=12):
+    """State change per fs1 period of full DAC current in conversion, zero input.
+
+    Taken from the slope inside each DAC period, away from its edges.
+    """
+    events = {"rst_n": [(mid(0), 1)], "int_rst": [(0, 1), (mid(3), 0)],
+              "mode_conv": [(0, 1)], "in_en": [(0, 1)]}
+    core.set_controls(events)
+    core.set_input(0.0)
+    stop = edge(7 + FS1_EDGES * fs1_cycles)
+    data = core.transient(stop, ["xdut.outp", "xdut.outn"])
+    state = data["xdut.outp"] - data["xdut.outn"]
+    slopes = []
+    for period in range(2, fs1_cycles - 1):
+        begin = edge(7 + FS1_EDGES * period) + 25e-9
+        end = edge(7 + FS1_EDGES * (period + 1)) - 5e-9
+        rise = np.interp(end, data["time"], state) - np.interp(begin, data["time"], state)
+        slopes.append(abs(rise) / (end - begin))
+    return float(np.mean(slopes)) * FS1_EDGES * CLOCK_PERIOD
+
+
+def calibration_figures(core, code, split, difference):
+    """Gain against the conversion's own step, spread and temperature drift."""
+    figures = {}
+    _, states = calibration_run(core, code, code + split)
+    level_unit = (states["a"] - states["b"]) / 2
+    step = conversion_step(core)
+    figures["level_unit_v"] = level_unit
+    figures["conversion_step_v"] = step
+    figures["level_step_error_pct"] = 100.0 * (level_unit / step - 1)
+
+    # counts per conversion unit against the target
+    figures["gain_error_pct"] = 100.0 * (difference / trim.TARGET * step / level_unit - 1)
+
+    progress("mid code, untrimmed")
+    untrimmed, _ = calibration_run(core, 64, 64)
+    figures["untrimmed_error_pct"] = 100.0 * (untrimmed / trim.TARGET - 1)
+
+    # same code, 20 K either side
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    for name, shift in (("drift_hot_pct", 20), ("drift_cold_pct", -20)):
+        core.session.command(f"option temp = {temperature + shift}")
+        moved, _ = calibration_run(core, code, code + split)
+        figures[name] = 100.0 * (moved / difference - 1)
+        progress(f"at {temperature + shift:g} C: C_A - C_B = {moved}")
+    core.session.command(f"option temp = {temperature}")
+    figures["drift_pct_per_k"] = (figures["drift_hot_pct"] - figures["drift_cold_pct"]) / 40
+    return figures
+
+
+RAMP = 1e-6
+
+
+def startup_run(core, stop=6e-6):
+    """Supplies ramp from zero, then the core is released into conversion."""
+    # the reference buffer ramps with the supply
+    ramps = (("vdda", core.vdd), ("vddd", core.vddd), ("vbias", core.vdd),
+             ("vrefp", 1.5), ("vrefn", 0.3), ("vcm", VCM))
+    for name, level in ramps:
+        core.session.command(f"alter @{name}[pwl] = [ 0 0 {RAMP} {level} 1 {level} ]")
+    release = RAMP + 200e-9
+    core.session.command(f"alter @vclk[pulse] = [ 0 {core.vddd} {release} 100p 100p "
+                         f"{CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD} ]")
+    core.set_controls({"rst_n": [(release + 50e-9, 1)], "int_rst": [(0, 1), (release + 100e-9, 0)],
+                       "mode_conv": [(release + 100e-9, 1)], "in_en": [(release + 100e-9, 1)]})
+    core.set_trim(64, 64)
+    core.set_input(0.0)
+    data = core.transient(stop, ["xdut.outp", "xdut.outn", "vcm", "xdut.xs2.rp", "xdut.xs2.rn"])
+
+    common = (data["xdut.outp"] + data["xdut.outn"]) / 2 - data["vcm"]
+    settled = measure.settle_time(data["time"], common, 0.0, 0.02)
+    running = [measure.running_since(
+        measure.rising_edges(data["time"], data[f"xdut.xs2.r{ring}"], core.vdd / 2),
+        200e-9, stop) for ring in "pn"]
+    return {"settle_us": max([settled] + running) * 1e6,
+            "cm_settle_us": settled * 1e6,
+            "rings_running_us": max(running) * 1e6}
+
+
+def report(figures, core, started):
+    figures["transients"] = core.runs
+    figures["cpu_s"] = time.process_time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["dc_pos", "dc_neg", "sine", "calibration", "startup"])
+    args = parser.parse_args()
+    header, netlist, run_dir = signoff_environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    started = time.process_time()
+
+    progress(f"{args.bench}: loading the core at {os.environ.get('SIGNOFF_CORNER')}")
+    core = Core(run_dir, vdd, vddd, header, netlist)
+
+    if args.bench == "startup":
+        report(startup_run(core), core, started)
+        return
+
+    progress("trim search")
+    code, split, difference = search(core)
+    core.set_trim(code, code + split)
+    progress(f"kept code {code} split {split}, C_A - C_B = {difference}")
+
+    if args.bench == "calibration":
+        figures = {"trim_code": code, "trim_split": split}
+        figures.update(calibration_figures(core, code, split, difference))
+        report(figures, core, started)
+        return
+
+    level_fs = {"dc_pos": 0.4, "dc_neg": -0.4, "sine": 0.4}[args.bench]
+    frequency = 10e6 / 64 if args.bench == "sine" else 0.0
+    progress(f"conversion at {level_fs:+.2f} FS")
+    y1, y2p, y2n, idd, swing = conversion_run(core, level_fs * FULL_SCALE_V, frequency, 67)
+    decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n))
+
+    figures = {"trim_code": code, "trim_split": split,
+               "gain_error_at_code_pct": 100.0 * (difference / trim.TARGET - 1)}
+    if args.bench == "sine":
+        figures["amplitude_error_pct_fs"] = dsp.sine_amplitude_error_pct_fs(
+            decimated[-64:], 1 / 64, level_fs)
+    else:
+        figures["error_pct_fs"] = dsp.dc_error_pct_fs(decimated, level_fs)
+        figures["density"] = float(np.mean(y2p[-512:]) - np.mean(y2n[-512:]))
+        figures["y1_mean"] = float(np.mean(y1[-512:]))
+    figures["idd_ma"] = idd * 1e3
+    figures["swing_peak_units"] = swing / STATE_UNIT
+    report(figures, core, started)
+
+
+if __name__ == "__main__":
+    main()
