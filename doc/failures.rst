@@ -1,0 +1,93 @@
+Design failures
+===============
+
+Each entry gives the failure as it was met, its cause and its fix. Figures come from the schematic
+unless an entry says otherwise.
+
+OTA and integrator
+------------------
+
+PMOS input pair out of headroom
+   A PMOS pair needs 1.22 V of gate-source voltage (0.77 V for lvt) at ss, -40 C. With the inputs
+   at 0.9 V and a 1.7 V supply that left about 0.1 V across the tail. The pair is lvt NMOS
+   (W 180 um, L 3 um), which also has about a quarter of the flicker noise of standard-Vt NMOS.
+
+Dead state in reset
+   With the reset switches closed the first cut had a second stable state with both outputs near
+   0 V and the input pair off, because the 150 uA output sinks beat the 17.8 kOhm pull-up of the
+   input and DAC resistors. The benches needed ``.nodeset`` to avoid it. A start-up detector now
+   watches the current of the CMFB input device and, below half its normal value, pulls D1 and D2
+   down through a 40 uA mirrored limit. ``ota_start`` starts from a supply ramp, from zero with
+   ``uic`` and with the outputs held at 0 V, and recovers in every case.
+
+Detector blind to a second false state
+   Sensing the second-stage current missed a state at ff_hot with the outputs at 0.45 V and the
+   CMFB input cut off. The detector senses the CMFB input device instead, which catches both.
+
+Start-up too weak at ss, 125 C, 1.7 V
+   A W 1 um, L 3 um pull-down gave the same 25.8 uA as the fixed load, and the noise bench landed
+   in the dead state (1e6 uVrms printed). A strong switch alone slammed the outputs to the rail
+   and took 1.9 us to settle. A strong switch in series with the 40 uA limit does both.
+
+CMFB phase margin
+   A 4:1 CMFB mirror into long loads put 3 to 4 pF and a 12 MHz pole on the CMFB node (33 to 45
+   degrees). The load is now 75% fixed and 25% CMFB-controlled at L = 2 um, with a 2:1 mirror,
+   which gives 70 to 84 degrees.
+
+Low gain at ff_hot
+   The first cut gave 67.9 dB at ff_hot, because the loads sat near triode and the 160 kOhm
+   attenuator loads the output. A cascoded input pair and wider fixed loads give 79.3 dB.
+
+Differential margin lost to the cascode
+   The cascode moved the first-stage pole and the nulling zero no longer matched (50 degrees). The
+   nulling resistor was lengthened from 1 to 4.5 um (63.5 degrees at ff_hot).
+
+Output common mode 21 mV low
+   The fixed load mirror ran 4% high. Its width was trimmed from 90 to 86 um.
+
+Standard-Vt switch open at mid-rail
+   A standard-Vt transmission gate measured 12.1 kOhm at 0.9 V at ss_cold. The switch uses lvt
+   devices. Their leakage at 125 C (1.35 nA in the first size) was brought to 0.26 nA with longer
+   channels.
+
+Loop transient stalled at t = 0
+   The bench's 1e11 H DC paths stopped the transient with 'timestep too small'. They are 1 mH in
+   the transient that measures the supply current.
+
+Comparator, DAC and bias
+------------------------
+
+Comparator memory offset
+   SR latch gates driven straight from the StrongARM outputs loaded them differently with the
+   latch state, which moved the trip point to about -5.5 mV with history, so an alternating
+   +-1 mV input never toggled Q. Inverter buffers on both outputs now feed a NOR latch, and the
+   nominal offset is 0.0006 mV.
+
+DAC switch overlap
+   The non-overlap feedback was taken from the predriver, so the clamp gate crossed 10% before the
+   old PMOS gate reached 90% (``bbm_gap_ps`` = -92.8 at tt). Each phase now senses its own PMOS
+   gate through a high-threshold inverter (+225 ps at tt).
+
+Rdac copy in the DAC bench
+   A res_high_po of W 1 um and L 88 um measured 29 kOhm at tt because the contact heads add to the
+   body. L = 97 um gives 32 kOhm.
+
+Slow DAC bench
+   A 2 ps step took 7 minutes of CPU time. A 20 ps step gives the same figures in about 50 s.
+
+V-to-I and VCO
+--------------
+
+Level restorer stuck at ff_hot
+   At 1.9 to 2.0 V with a low ring current (ring rail near 0.75 V) ring P's output stopped,
+   because the 0.5/0.15 NMOS pull-downs lost to the PMOS latch. The pull-downs are 2 um wide and
+   the latch PMOS 1.5 um long.
+
+LVT ring too low
+   An lvt ring settled its own rail at 0.44 V at ff_hot, too low to drive the restorer. The ring
+   uses standard-Vt devices, whose rail reaches 1.24 V at ss_cold and leaves 0.46 V for the PMOS
+   current sources at 1.7 V.
+
+Bench measures that kept old values
+   ``let`` vectors made inside a loop vanished at the next transient, and a failed measure kept its
+   old value. The linearity deck keeps results in ``set`` variables and zeroes each measure first.

@@ -1,0 +1,72 @@
+# fanmash
+
+fanmash is a self-calibrating dual-clock MASH delta-sigma modulator for SKY130. It is the current
+and voltage sense channel of a motor-control and automotive power-stage chip, and aims at 72 dB
+SNDR in a 156.25 kHz band.
+
+A first-order continuous-time stage at fs1 = 10 MHz converts the input with a 1-bit quantizer.
+Its integrator state, divided by 16, drives a second stage at fs2 = 80 MHz that has no feedback
+DAC: two current-starved ring oscillators integrate the state as phase, and a DFF and an XOR on
+each ring quantize it. The IP outputs both bitstreams. Recombined, the first stage's quantization
+error cancels and the output carries second-order noise shaping at fs2. The cancellation holds
+only while the second-stage gain is within 0.8% of its coefficient, so the IP measures the ring
+gain against levels that its own integrator makes and trims it before it releases its output.
+The architecture follows K. Maezawa, M. Sakou, W. Matsubara and T. Mizutani, "Dual-clock MASH
+delta-sigma modulator employing a frequency modulated intermediate signal", section 3.
+
+```
+VINP/VINN - Rin - TG(IN_EN) -+- OTA + C (TG reset) -+- comparator - SR latch - retime DFF -+- Y1
+VCM - Rcal - TG(CAL_R) ------+                      |                                      |
+                             +---- Rdac -- DAC <----+--------------------------------------+
+VREFP/VREFN -----------------------------+          +- attenuator /16 - V-to-I -+- ring P - DFF - DFF - XOR - Y2P
+                                                                                +- ring N - DFF - DFF - XOR - Y2N
+CLK (fs2) - Johnson divider /8 - CLK1, retime enable
+```
+
+## Recombination
+
+With y1 the DAC state (+1 or -1) in each fs2 interval and y2P, y2N the XOR bits of the same
+interval, the output in DAC units (full scale 0.8) is
+
+    y[m] = 1/2 (y1[m] + y1[m-1]) + (8 / 0.375) ((y2P[m] - y2N[m]) - (y2P[m-1] - y2N[m-1]))
+
+where 0.375 is the target change of the y2P - y2N density per state unit. Every mean, fit or
+spectrum is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
+
+## Results
+
+Every figure below comes from the transistor-level schematic (no layout is drawn yet) and names
+the `signoff` bench that printed it.
+
+RESULTS_TABLE
+
+## Using it
+
+You need `signoff`, ngspice 45 with its shared library, xschem and the SKY130 kit under
+`PDK_ROOT`, as installed on the project's machines, plus Python 3 with the packages in
+`requirements.txt`. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that every failure is on the pending list, `signoff/pending`, which gives a reason for each row.
+
+Build the netlists and run the whole sign-off (the main job):
+
+    make signoff
+
+Run the tests of the measurement code:
+
+    make test
+
+While designing, run one bench at one corner:
+
+    make bench BENCH=dc_pos CORNER=ss_cold
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: OTA, switch, comparator, DAC, V-to-I, VCO, bias |
+| `spice/` | integrator, stage 1, stage 2 and core, hand-written above the leaf cells |
+| `benches/` | ngspice decks and the whole-core benches (`modulator.py`) |
+| `fanmash/` | recombination, decimator, trim search, waveform measurements |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures |
+| `tests/` | tests of the measurement code |
