@@ -13,7 +13,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from fanmash import dsp, measure, trim                      # noqa: E402
 from fanmash.ngspice import Session, progress, signoff_environment   # noqa: E402
 
-MAX_STEP = os.environ.get("FANMASH_MAX_STEP", "1n")
+# A 1 ns step limit left +-1.5% of numerical error on single ring periods;
+# 200 ps leaves about 0.05%, which the count window averages further.
+MAX_STEP = "200p"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_PERIOD = 12.5e-9
 FIRST_EDGE = 5e-9
@@ -21,14 +23,16 @@ FS1_EDGES = 8
 STATE_UNIT = 0.4          # V differential per fs1 period of full DAC current
 VCM = 0.9
 FULL_SCALE_V = 1.2
+SUPPLY_RANGE = (1.7, 1.8, 1.9)
+GAIN_LIMIT_PCT = 0.8
 
 # bench controls, each a PWL source behind 50 ohm
 CONTROLS = ["rst_n", "mode_conv", "cal_drive", "cal_dir", "cal_clamp", "cal_r",
             "int_rst", "in_en"]
 
 # count window of the short calibration run, in CLK cycles
-SETTLE_EDGES = 8
-WINDOW_EDGES = 24
+SETTLE_EDGES = 6
+WINDOW_EDGES = 20
 
 
 def edge(k):
@@ -39,14 +43,46 @@ def mid(k):
     return edge(k) + CLOCK_PERIOD / 2
 
 
-def deck_text(header, netlist, vdd, vddd):
+WHOLE_CORE = """
+xdut vinp vinn vcm vrefp vrefn ibias clk rst_n mode_conv cal_drive cal_dir cal_clamp cal_r
++ int_rst in_en {trim_pins} y1 clk1 y2p y2n vdda vddd 0 fanmash_core
+
+* next-stage loads on the outputs
+xly1 y1 0 0 vddd vddd ly1 sky130_fd_sc_hd__inv_1
+xlclk1 clk1 0 0 vddd vddd lclk1 sky130_fd_sc_hd__inv_1
+xly2p y2p 0 0 vddd vddd ly2p sky130_fd_sc_hd__inv_1
+xly2n y2n 0 0 vddd vddd ly2n sky130_fd_sc_hd__inv_1
+"""
+
+# The calibration needs no quantizer, so its bench drives the DAC decision itself.
+CALIBRATION_PATH = """
+xclk clk 0 0 vddd vddd clkb sky130_fd_sc_hd__clkbuf_4
+xbias ibias ib_ota ib_vtoi ib_vco vdda 0 fanmash_bias
+xfb vinp vinn vcm vrefp vrefn clkb y1b mode_conv cal_drive cal_dir cal_clamp cal_r int_rst
++ in_en ib_ota outp outn vdda vddd 0 fanmash_feedback
+xrings outp outn vcm {trim_pins} ib_vtoi ib_vco rp rn vdda 0 fanmash_rings
+
+* first sampler of each ring as its load
+xsp1 clkb rp 0 0 vddd vddd sp1 sky130_fd_sc_hd__dfxtp_1
+xsn1 clkb rn 0 0 vddd vddd sn1 sky130_fd_sc_hd__dfxtp_1
+"""
+
+PROBES = {
+    "core": {"outp": "xdut.outp", "outn": "xdut.outn", "rp": "xdut.xs2.rp", "rn": "xdut.xs2.rn"},
+    "calibration": {"outp": "outp", "outn": "outn", "rp": "rp", "rn": "rn"},
+}
+
+
+def deck_text(header, netlist, vdd, vddd, circuit):
     trims = "\n".join(
         f"vt{ring}{bit} t{ring}{bit}_s 0 0\nrt{ring}{bit} t{ring}{bit}_s t{ring}{bit} 1k"
         for ring in "pn" for bit in range(7))
+    names = CONTROLS + (["y1b"] if circuit == "calibration" else [])
     controls = "\n".join(
-        f"v{name} {name}_s 0 pwl(0 0 1 0)\nr{name} {name}_s {name} 50" for name in CONTROLS)
-    trim_pins = " ".join(f"t{ring}{bit}" for ring in "pn" for bit in range(7))
-    return f"""* fanmash whole core
+        f"v{name} {name}_s 0 pwl(0 0 1 0)\nr{name} {name}_s {name} 50" for name in names)
+    body = (WHOLE_CORE if circuit == "core" else CALIBRATION_PATH).format(
+        trim_pins=" ".join(f"t{ring}{bit}" for ring in "pn" for bit in range(7)))
+    return f"""* fanmash {circuit}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/fanmash_core.spice
@@ -87,32 +123,38 @@ rclk clk_s clk 50
 {controls}
 
 {trims}
-
-xdut vinp vinn vcm vrefp vrefn ibias clk rst_n mode_conv cal_drive cal_dir cal_clamp cal_r
-+ int_rst in_en {trim_pins} y1 clk1 y2p y2n vdda vddd 0 fanmash_core
-
-* next-stage loads on the outputs
-xly1 y1 0 0 vddd vddd ly1 sky130_fd_sc_hd__inv_1
-xlclk1 clk1 0 0 vddd vddd lclk1 sky130_fd_sc_hd__inv_1
-xly2p y2p 0 0 vddd vddd ly2p sky130_fd_sc_hd__inv_1
-xly2n y2n 0 0 vddd vddd ly2n sky130_fd_sc_hd__inv_1
+{body}
 .end
 """
 
 
 class Core:
-    """The whole core in one ngspice session."""
+    """The whole core, or the calibration path, in one ngspice session."""
 
-    def __init__(self, run_dir, vdd, vddd, header, netlist):
+    def __init__(self, run_dir, vdd, vddd, header, netlist, circuit="core"):
         self.vdd = vdd
         self.vddd = vddd
-        path = os.path.join(run_dir, "core.sp")
+        self.circuit = circuit
+        self.probes = PROBES[circuit]
+        path = os.path.join(run_dir, f"{circuit}.sp")
         with open(path, "w") as handle:
-            handle.write(deck_text(header, netlist, vdd, vddd))
+            handle.write(deck_text(header, netlist, vdd, vddd, circuit))
         self.log = open(os.path.join(run_dir, "ngspice.log"), "w")
         self.session = Session(self.log)
         self.session.load(path)
         self.runs = 0
+        self.levels = {}
+        self.temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
+
+    def set_temperature(self, temperature):
+        self.session.command(f"option temp = {temperature}")
+        self.temperature = temperature
+
+    def set_supply(self, level):
+        """Both supplies at one level; the logic thresholds follow."""
+        for name in ("vdda", "vddd", "vbias"):
+            self.session.command(f"alter @{name}[pwl] = [ 0 {level} 1 {level} ]")
+        self.vdd = self.vddd = level
 
     def set_trim(self, code_p, code_n):
         for ring, code in (("p", code_p), ("n", code_n)):
@@ -122,7 +164,8 @@ class Core:
 
     def set_controls(self, events):
         """events: name -> list of (time, level) steps; levels are 0 or 1."""
-        for name in CONTROLS:
+        names = CONTROLS + (["y1b"] if self.circuit == "calibration" else [])
+        for name in names:
             points = [0.0, 0.0]
             level = 0
             for when, value in sorted(events.get(name, [])):
@@ -143,22 +186,31 @@ class Core:
                 self.session.command(f"alter {name} dc = {VCM + sign * half}")
 
     def transient(self, stop, saves):
+        """Run and return the saved nodes under their short names."""
+        nodes = [self.probes.get(name, name) for name in saves]
         self.session.command("destroy all")
-        self.session.command("save " + " ".join(saves))
+        self.session.command("save " + " ".join(nodes))
         self.session.command(f"tran 20p {stop:.6g} 0 {MAX_STEP}")
         self.runs += 1
-        return {name: self.session.vector(name) for name in ["time"] + saves}
+        data = {name: self.session.vector(node) for name, node in zip(saves, nodes)}
+        data["time"] = self.session.vector("time")
+        return data
 
 
 def level_events(start, direction):
-    """Reset, one fs1 period of DAC drive, one CLK cycle of clamp, then hold."""
+    """Reset, one fs1 period of DAC drive, one CLK cycle of clamp, then hold.
+
+    Steps land mid-cycle and the control flops take them at the next edge, so
+    the drive lasts from edge start + 3 to edge start + 11 and the hold starts
+    at edge start + HOLD_EDGE.
+    """
     return {
-        "int_rst": [(mid(start - 1), 1), (mid(start + 3), 0)],
-        "cal_clamp": [(mid(start - 1), 1), (mid(start + 5), 0), (mid(start + 13), 1),
-                      (mid(start + 14), 0)],
-        "cal_r": [(mid(start + 5), 1), (mid(start + 13), 0)],
-        "cal_drive": [(mid(start + 5), 1), (mid(start + 13), 0)],
-        "cal_dir": [(mid(start + 5), direction), (mid(start + 13), 0)],
+        "int_rst": [(mid(start - 1), 1), (mid(start + 1), 0)],
+        "cal_clamp": [(mid(start - 1), 1), (mid(start + 2), 0), (mid(start + 10), 1),
+                      (mid(start + 11), 0)],
+        "cal_r": [(mid(start + 2), 1), (mid(start + 10), 0)],
+        "cal_drive": [(mid(start + 2), 1), (mid(start + 10), 0)],
+        "cal_dir": [(mid(start + 2), direction), (mid(start + 10), 0)],
     }
 
 
@@ -170,11 +222,23 @@ def merge(*event_sets):
     return merged
 
 
-LEVEL_EDGES = 15 + SETTLE_EDGES + WINDOW_EDGES
+HOLD_EDGE = 12
+LEVEL_EDGES = HOLD_EDGE + SETTLE_EDGES + WINDOW_EDGES
 
 
 def calibration_run(core, code_p, code_n):
-    """Counts at levels A and B, scaled to the 16384-cycle window."""
+    """Counts at levels A and B, scaled to the 16384-cycle window.
+
+    Runs are kept by code, temperature and supply, so a repeated setting is
+    not simulated twice.
+    """
+    key = (code_p, code_n, core.temperature, core.vdd)
+    if key not in core.levels:
+        core.levels[key] = _calibration_transient(core, code_p, code_n)
+    return core.levels[key]
+
+
+def _calibration_transient(core, code_p, code_n):
     start_a = 2
     start_b = start_a + LEVEL_EDGES + 1
     events = merge({"rst_n": [(mid(0), 1)]}, level_events(start_a, 1), level_events(start_b, 0))
@@ -182,19 +246,19 @@ def calibration_run(core, code_p, code_n):
     core.set_trim(code_p, code_n)
     core.set_input(0.0)
     stop = edge(start_b + LEVEL_EDGES)
-    data = core.transient(stop, ["xdut.xs2.rp", "xdut.xs2.rn", "xdut.outp", "xdut.outn"])
+    data = core.transient(stop, ["rp", "rn", "outp", "outn"])
 
     counts = {}
     states = {}
     for level, start in (("a", start_a), ("b", start_b)):
-        first = edge(start + 15 + SETTLE_EDGES)
-        last = edge(start + 15 + SETTLE_EDGES + WINDOW_EDGES)
+        first = edge(start + HOLD_EDGE + SETTLE_EDGES)
+        last = edge(start + HOLD_EDGE + SETTLE_EDGES + WINDOW_EDGES)
         for ring in ("p", "n"):
-            f = measure.frequency(data["time"], data[f"xdut.xs2.r{ring}"], core.vdd / 2,
+            f = measure.frequency(data["time"], data[f"r{ring}"], core.vdd / 2,
                                   first, last, least_periods=1)
             counts[level + ring] = measure.counts_in_window(f)
         inside = (data["time"] >= first) & (data["time"] <= last)
-        states[level] = float(np.mean(data["xdut.outp"][inside] - data["xdut.outn"][inside]))
+        states[level] = float(np.mean(data["outp"][inside] - data["outn"][inside]))
     difference = (counts["ap"] - counts["an"]) - (counts["bp"] - counts["bn"])
     return difference, states
 
@@ -217,8 +281,7 @@ def conversion_run(core, differential, frequency, fs1_cycles):
     core.set_controls(events)
     core.set_input(differential, frequency)
     stop = edge(first + intervals + 1) + 1e-9
-    data = core.transient(stop, ["y1", "y2p", "y2n", "xdut.outp", "xdut.outn",
-                                 "i(vdda)", "i(vddd)"])
+    data = core.transient(stop, ["y1", "y2p", "y2n", "outp", "outn", "i(vdda)", "i(vddd)"])
 
     # y1 and the XOR bits describe the interval that ends at the sampling edge
     ends = edge(np.arange(first + 1, first + intervals + 1))
@@ -231,22 +294,25 @@ def conversion_run(core, differential, frequency, fs1_cycles):
     t = data["time"][window]
     current = -(data["i(vdda)"][window] + data["i(vddd)"][window])
     idd = float(np.trapezoid(current, t) / (t[-1] - t[0]))
-    state = data["xdut.outp"][window] - data["xdut.outn"][window]
+    state = data["outp"][window] - data["outn"][window]
     return y1, y2p, y2n, idd, float(np.max(np.abs(state)))
 
 
-def conversion_step(core, fs1_cycles=12):
+def conversion_step(core, fs1_cycles=6):
     """State change per fs1 period of full DAC current in conversion, zero input.
 
-    Taken from the slope inside each DAC period, away from its edges.
+    The decision alternates every fs1 period, switching where the retiming flop
+    would, and the slope is taken inside each DAC period away from its edges.
     """
+    decisions = [(edge(7 + FS1_EDGES * period) + 300e-12, period % 2)
+                 for period in range(fs1_cycles + 1)]
     events = {"rst_n": [(mid(0), 1)], "int_rst": [(0, 1), (mid(3), 0)],
-              "mode_conv": [(0, 1)], "in_en": [(0, 1)]}
+              "mode_conv": [(0, 1)], "in_en": [(0, 1)], "y1b": decisions}
     core.set_controls(events)
     core.set_input(0.0)
     stop = edge(7 + FS1_EDGES * fs1_cycles)
-    data = core.transient(stop, ["xdut.outp", "xdut.outn"])
-    state = data["xdut.outp"] - data["xdut.outn"]
+    data = core.transient(stop, ["outp", "outn"])
+    state = data["outp"] - data["outn"]
     slopes = []
     for period in range(2, fs1_cycles - 1):
         begin = edge(7 + FS1_EDGES * period) + 25e-9
@@ -274,14 +340,33 @@ def calibration_figures(core, code, split, difference):
     figures["untrimmed_error_pct"] = 100.0 * (untrimmed / trim.TARGET - 1)
 
     # same code, 20 K either side
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+    temperature = core.temperature
     for name, shift in (("drift_hot_pct", 20), ("drift_cold_pct", -20)):
-        core.session.command(f"option temp = {temperature + shift}")
+        core.set_temperature(temperature + shift)
         moved, _ = calibration_run(core, code, code + split)
         figures[name] = 100.0 * (moved / difference - 1)
         progress(f"at {temperature + shift:g} C: C_A - C_B = {moved}")
-    core.session.command(f"option temp = {temperature}")
+    core.set_temperature(temperature)
     figures["drift_pct_per_k"] = (figures["drift_hot_pct"] - figures["drift_cold_pct"]) / 40
+
+    # temperature span, either side, that the gain limit leaves after the residual
+    margin = GAIN_LIMIT_PCT - abs(figures["gain_error_pct"])
+    worst_slope = max(abs(figures["drift_hot_pct"]), abs(figures["drift_cold_pct"])) / 20
+    figures["temperature_window_k"] = max(margin, 0.0) / max(worst_slope, 1e-6)
+
+    # same code across the supply range, no recalibration
+    worst = 0.0
+    nominal = core.vdd
+    for supply in SUPPLY_RANGE:
+        if abs(supply - nominal) < 1e-6:
+            continue
+        core.set_supply(supply)
+        moved, _ = calibration_run(core, code, code + split)
+        error = 100.0 * (moved / trim.TARGET * step / level_unit - 1)
+        progress(f"at {supply:g} V: C_A - C_B = {moved}, gain error {error:+.3f} %")
+        worst = max(worst, error, key=abs)
+    core.set_supply(nominal)
+    figures["gain_error_supply_pct"] = worst
     return figures
 
 
@@ -302,12 +387,12 @@ def startup_run(core, stop=6e-6):
                        "mode_conv": [(release + 100e-9, 1)], "in_en": [(release + 100e-9, 1)]})
     core.set_trim(64, 64)
     core.set_input(0.0)
-    data = core.transient(stop, ["xdut.outp", "xdut.outn", "vcm", "xdut.xs2.rp", "xdut.xs2.rn"])
+    data = core.transient(stop, ["outp", "outn", "vcm", "rp", "rn"])
 
-    common = (data["xdut.outp"] + data["xdut.outn"]) / 2 - data["vcm"]
+    common = (data["outp"] + data["outn"]) / 2 - data["vcm"]
     settled = measure.settle_time(data["time"], common, 0.0, 0.02)
     running = [measure.running_since(
-        measure.rising_edges(data["time"], data[f"xdut.xs2.r{ring}"], core.vdd / 2),
+        measure.rising_edges(data["time"], data[f"r{ring}"], core.vdd / 2),
         200e-9, stop) for ring in "pn"]
     return {"settle_us": max([settled] + running) * 1e6,
             "cm_settle_us": settled * 1e6,
@@ -330,8 +415,9 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     started = time.process_time()
 
-    progress(f"{args.bench}: loading the core at {os.environ.get('SIGNOFF_CORNER')}")
-    core = Core(run_dir, vdd, vddd, header, netlist)
+    circuit = "calibration" if args.bench == "calibration" else "core"
+    progress(f"{args.bench}: loading the {circuit} circuit at {os.environ.get('SIGNOFF_CORNER')}")
+    core = Core(run_dir, vdd, vddd, header, netlist, circuit)
 
     if args.bench == "startup":
         report(startup_run(core), core, started)

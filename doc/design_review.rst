@@ -88,3 +88,51 @@ First review of the plan
      - OTA swing budget +-0.45 V per side and V-to-I linearity over +-56 mV.
      - ``linearity`` bench sweeps +-56 mV at the pair; the DC benches print
        ``swing_peak_units``.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan, and each was checked against the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - Calibrated at 1.8 V, a rail-to-rail starved ring run at 1.7 V gains 5.9% per state unit,
+       because its frequency follows I/(C VDD), while the state unit does not move. Every bench
+       calibrated and converted at one supply.
+     - serious
+     - Each ring is fed from its tail current and its own rail floats to what that current
+       needs, so its frequency no longer follows VDDA (about 0.4% for 0.1 V at tt).
+     - ``calibration`` bench keeps the code found at the corner's supply and prints
+       ``gain_error_supply_pct``, the worst gain error over 1.7 to 1.9 V, held to +-0.8% by the
+       project's row ``vco_gain_supply``. ``vco_supply`` prints the ring shift alone.
+   * - S2
+     - A +-8 K validity window spends the whole gain limit on drift: from a 0.43% residual, 8 K at
+       0.1%/K ends at 1.23%, and the limit is reached after 3.7 K.
+     - serious
+     - The window is derived from the limit less the residual at the selected code, divided by
+       the measured drift, and the recalibration rule will be stated from it.
+     - ``calibration`` bench prints ``drift_pct_per_k`` and ``temperature_window_k``. The
+       datasheet that states the rule is not built yet and is listed as pending.
+   * - S3
+     - A lag from DAC edge to ring frequency leaves s tau y1 uncancelled. At 10 ns this term is
+       76 dB and the budget falls to about 71.6 dB, and neither the budget nor the model has it.
+     - serious
+     - The model must carry the measured lag, and the recombination's y1 weights can absorb its
+       typical value.
+     - Not built yet: the model is a later part, and the lag measurement is listed as pending
+       with it.
+   * - S4
+     - The drawn VCO would be judged only in the configuration of kind models, which has no DRC or
+       LVS check, so a layout with a spacing error could pass every row.
+     - moderate
+     - The drawn VCO core gets a configuration of kind analog of its own, holding the extracted
+       VCO rows, and the whole-modulator benches take the same extracted netlist.
+     - Not built yet: the layout is a later part and is listed as pending.
