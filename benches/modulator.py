@@ -197,21 +197,28 @@ class Core:
         return data
 
 
-def level_events(start, direction):
-    """Reset, one fs1 period of DAC drive, one CLK cycle of clamp, then hold.
+def level_events(start, direction, cycles=FS1_EDGES):
+    """Reset, `cycles` CLK periods of DAC drive, one of clamp, then hold.
 
     Steps land mid-cycle and the control flops take them at the next edge, so
-    the drive lasts from edge start + 3 to edge start + 11 and the hold starts
-    at edge start + HOLD_EDGE.
+    the drive lasts from edge start + 3 to edge start + 3 + cycles, and the
+    hold starts one edge later (start + HOLD_EDGE for one fs1 period).
     """
-    return {
-        "int_rst": [(mid(start - 1), 1), (mid(start + 1), 0)],
-        "cal_clamp": [(mid(start - 1), 1), (mid(start + 2), 0), (mid(start + 10), 1),
-                      (mid(start + 11), 0)],
-        "cal_r": [(mid(start + 2), 1), (mid(start + 10), 0)],
-        "cal_drive": [(mid(start + 2), 1), (mid(start + 10), 0)],
-        "cal_dir": [(mid(start + 2), direction), (mid(start + 10), 0)],
-    }
+    end = start + 2 + cycles
+    events = {"int_rst": [(mid(start - 1), 1), (mid(start + 1), 0)]}
+    if not cycles:
+        events["cal_clamp"] = [(mid(start - 1), 1), (mid(end + 1), 0)]
+    else:
+        events["cal_clamp"] = [(mid(start - 1), 1), (mid(start + 2), 0), (mid(end), 1),
+                               (mid(end + 1), 0)]
+        events["cal_r"] = [(mid(start + 2), 1), (mid(end), 0)]
+        events["cal_drive"] = [(mid(start + 2), 1), (mid(end), 0)]
+        events["cal_dir"] = [(mid(start + 2), direction), (mid(end), 0)]
+    return events
+
+
+# reset released at once, integrator held in reset from the start
+START = {"rst_n": [(mid(0), 1)], "int_rst": [(0, 1)], "cal_clamp": [(0, 1)]}
 
 
 def merge(*event_sets):
@@ -241,7 +248,7 @@ def calibration_run(core, code_p, code_n):
 def _calibration_transient(core, code_p, code_n):
     start_a = 2
     start_b = start_a + LEVEL_EDGES + 1
-    events = merge({"rst_n": [(mid(0), 1)]}, level_events(start_a, 1), level_events(start_b, 0))
+    events = merge(START, level_events(start_a, 1), level_events(start_b, 0))
     core.set_controls(events)
     core.set_trim(code_p, code_n)
     core.set_input(0.0)
@@ -261,6 +268,53 @@ def _calibration_transient(core, code_p, code_n):
         states[level] = float(np.mean(data["outp"][inside] - data["outn"][inside]))
     difference = (counts["ap"] - counts["an"]) - (counts["bp"] - counts["bn"])
     return difference, states
+
+
+SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
+
+
+def linearity_sweep(core, code, split):
+    """Ring frequencies at held states from -1.875 to +1.875 units.
+
+    Each state is made as the calibration makes its levels, with a drive of
+    a whole number of CLK cycles, so the sweep follows the corner's own unit.
+    """
+    core.set_trim(code, code + split)
+    core.set_input(0.0)
+    points = []
+    for cycles in SWEEP_CYCLES:
+        start = 2
+        hold = start + 4 + abs(cycles)
+        core.set_controls(merge(START, level_events(start, int(cycles > 0), abs(cycles))))
+        first = edge(hold + SETTLE_EDGES)
+        last = edge(hold + SETTLE_EDGES + WINDOW_EDGES)
+        data = core.transient(last, ["rp", "rn", "outp", "outn"])
+        inside = (data["time"] >= first) & (data["time"] <= last)
+        state = float(np.mean(data["outp"][inside] - data["outn"][inside]))
+        rings = [measure.frequency(data["time"], data[f"r{ring}"], core.vdd / 2, first, last,
+                                   least_periods=1) for ring in "pn"]
+        progress(f"  {cycles:+3d} cycles: state {state:+.4f} V, rings {rings[0] / 1e6:.3f} "
+                 f"and {rings[1] / 1e6:.3f} MHz")
+        points.append((state, *rings))
+    return np.array(points)
+
+
+def linearity_figures(points, level_unit):
+    states, ring_p, ring_n = points.T
+    units = states / level_unit
+    figures = {f"state_units_{index}": value for index, value in enumerate(units)}
+    figures["deviation_p_pct_span"] = measure.line_deviation_pct_span(units, ring_p)
+    figures["deviation_n_pct_span"] = measure.line_deviation_pct_span(units, ring_n)
+
+    # the recombination reads only the difference of the two rings
+    figures["deviation_pct_span"] = measure.line_deviation_pct_span(units, ring_p - ring_n)
+    figures["fmin_mhz"] = float(min(ring_p.min(), ring_n.min())) / 1e6
+    figures["fmax_mhz"] = float(max(ring_p.max(), ring_n.max())) / 1e6
+    figures["f0_p_mhz"] = float(ring_p[len(ring_p) // 2]) / 1e6
+    figures["f0_n_mhz"] = float(ring_n[len(ring_n) // 2]) / 1e6
+    slope = np.polyfit(units, ring_p - ring_n, 1)[0]
+    figures["gain_mhz_per_unit"] = float(slope) / 2e6
+    return figures
 
 
 def search(core):
@@ -408,14 +462,15 @@ def report(figures, core, started):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["dc_pos", "dc_neg", "sine", "calibration", "startup"])
+    parser.add_argument("bench", choices=["dc_pos", "dc_neg", "sine", "calibration", "linearity",
+                                          "startup"])
     args = parser.parse_args()
     header, netlist, run_dir = signoff_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     started = time.process_time()
 
-    circuit = "calibration" if args.bench == "calibration" else "core"
+    circuit = "calibration" if args.bench in ("calibration", "linearity") else "core"
     progress(f"{args.bench}: loading the {circuit} circuit at {os.environ.get('SIGNOFF_CORNER')}")
     core = Core(run_dir, vdd, vddd, header, netlist, circuit)
 
@@ -427,6 +482,14 @@ def main():
     code, split, difference = search(core)
     core.set_trim(code, code + split)
     progress(f"kept code {code} split {split}, C_A - C_B = {difference}")
+
+    if args.bench == "linearity":
+        _, states = calibration_run(core, code, code + split)
+        figures = {"trim_code": code, "trim_split": split}
+        figures.update(linearity_figures(linearity_sweep(core, code, split),
+                                         (states["a"] - states["b"]) / 2))
+        report(figures, core, started)
+        return
 
     if args.bench == "calibration":
         figures = {"trim_code": code, "trim_split": split}

@@ -81,10 +81,10 @@ foreach s 0 1 2
     let tp2 = 0
     let tn1 = 0
     let tn2 = 0
-    meas tran tp1 when v(rp)=$&half rise=1 td=$&tstart
-    meas tran tp2 when v(rp)=$&half rise=6 td=$&tstart
-    meas tran tn1 when v(rn)=$&half rise=1 td=$&tstart
-    meas tran tn2 when v(rn)=$&half rise=6 td=$&tstart
+    meas tran tp1 trig at=0 targ v(rp) val=$&half rise=1 td=$&tstart
+    meas tran tp2 trig at=0 targ v(rp) val=$&half rise=6 td=$&tstart
+    meas tran tn1 trig at=0 targ v(rn) val=$&half rise=1 td=$&tstart
+    meas tran tn2 trig at=0 targ v(rn) val=$&half rise=6 td=$&tstart
     if (tp1 = 0) or (tp2 = 0) or (tn1 = 0) or (tn2 = 0)
       let nf = $nfail + 1
       set nfail = "$&nf"

@@ -112,7 +112,7 @@ These cases were found by reading the plan, and each was checked against the des
        needs, so its frequency no longer follows VDDA (about 0.4% for 0.1 V at tt).
      - ``calibration`` bench keeps the code found at the corner's supply and prints
        ``gain_error_supply_pct``, the worst gain error over 1.7 to 1.9 V, held to +-0.8% by the
-       project's row ``vco_gain_supply``. ``vco_supply`` prints the ring shift alone.
+       project's row ``vco_gain_supply``.
    * - S2
      - A +-8 K validity window spends the whole gain limit on drift: from a 0.43% residual, 8 K at
        0.1%/K ends at 1.23%, and the limit is reached after 3.7 K.

@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 440 1070 0 1 {name=l103 lab=SN}
 C {devices/lab_pin.sym} 440 1040 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=RS
 W=1
-L=13.5
+L=12
 model=res_high_po
 spiceprefix=X
 mult=1}
