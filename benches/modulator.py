@@ -31,8 +31,8 @@ CONTROLS = ["rst_n", "mode_conv", "cal_drive", "cal_dir", "cal_clamp", "cal_r",
             "int_rst", "in_en"]
 
 # count window of the short calibration run, in CLK cycles
-SETTLE_EDGES = 6
-WINDOW_EDGES = 20
+SETTLE_EDGES = 4
+WINDOW_EDGES = 18
 
 
 def edge(k):
@@ -131,24 +131,40 @@ rclk clk_s clk 50
 class Core:
     """The whole core, or the calibration path, in one ngspice session."""
 
-    def __init__(self, run_dir, vdd, vddd, header, netlist, circuit="core"):
+    def __init__(self, run_dir, vdd, vddd, header, netlist, circuit="core", tag="",
+                 session=None):
         self.vdd = vdd
         self.vddd = vddd
         self.circuit = circuit
+        self.run_dir = run_dir
+        self.header = header
+        self.netlist = netlist
         self.probes = PROBES[circuit]
-        path = os.path.join(run_dir, f"{circuit}.sp")
+        path = os.path.join(run_dir, f"{circuit}{tag}.sp")
         with open(path, "w") as handle:
             handle.write(deck_text(header, netlist, vdd, vddd, circuit))
-        self.log = open(os.path.join(run_dir, "ngspice.log"), "w")
-        self.session = Session(self.log)
+        if session is None:
+            self.log = open(os.path.join(run_dir, "ngspice.log"), "w")
+            session = Session(self.log)
+        self.session = session
         self.session.load(path)
         self.runs = 0
         self.levels = {}
         self.temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
 
-    def set_temperature(self, temperature):
-        self.session.command(f"option temp = {temperature}")
-        self.temperature = temperature
+    def at_temperature(self, temperature):
+        """The same circuit and seed in a new session loaded at another temperature."""
+        with open(self.header) as handle:
+            text = handle.read()
+        lines = [line for line in text.splitlines() if not line.lower().startswith(".temp")]
+        header = os.path.join(self.run_dir, f"header_{temperature:g}.spice")
+        with open(header, "w") as handle:
+            handle.write("\n".join(lines + [f".temp {temperature}", ""]))
+        # the new deck becomes the session's current circuit
+        moved = Core(self.run_dir, self.vdd, self.vddd, header, self.netlist, self.circuit,
+                     tag=f"_{temperature:g}", session=self.session)
+        moved.temperature = temperature
+        return moved
 
     def set_supply(self, level):
         """Both supplies at one level; the logic thresholds follow."""
@@ -271,6 +287,8 @@ def _calibration_transient(core, code_p, code_n):
 
 
 SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
+# long enough for two rising edges of a ring down to 4.5 MHz
+SWEEP_WINDOW_EDGES = 36
 
 
 def linearity_sweep(core, code, split):
@@ -287,7 +305,7 @@ def linearity_sweep(core, code, split):
         hold = start + 4 + abs(cycles)
         core.set_controls(merge(START, level_events(start, int(cycles > 0), abs(cycles))))
         first = edge(hold + SETTLE_EDGES)
-        last = edge(hold + SETTLE_EDGES + WINDOW_EDGES)
+        last = edge(hold + SETTLE_EDGES + SWEEP_WINDOW_EDGES)
         data = core.transient(last, ["rp", "rn", "outp", "outn"])
         inside = (data["time"] >= first) & (data["time"] <= last)
         state = float(np.mean(data["outp"][inside] - data["outn"][inside]))
@@ -386,27 +404,13 @@ def calibration_figures(core, code, split, difference):
     figures["conversion_step_v"] = step
     figures["level_step_error_pct"] = 100.0 * (level_unit / step - 1)
 
-    # counts per conversion unit against the target
-    figures["gain_error_pct"] = 100.0 * (difference / trim.TARGET * step / level_unit - 1)
+    # counts between the two levels against the target; the level's own error
+    # against conversion is the separate level_step_error_pct
+    figures["gain_error_pct"] = 100.0 * (difference / trim.TARGET - 1)
 
     progress("mid code, untrimmed")
     untrimmed, _ = calibration_run(core, 64, 64)
     figures["untrimmed_error_pct"] = 100.0 * (untrimmed / trim.TARGET - 1)
-
-    # same code, 20 K either side
-    temperature = core.temperature
-    for name, shift in (("drift_hot_pct", 20), ("drift_cold_pct", -20)):
-        core.set_temperature(temperature + shift)
-        moved, _ = calibration_run(core, code, code + split)
-        figures[name] = 100.0 * (moved / difference - 1)
-        progress(f"at {temperature + shift:g} C: C_A - C_B = {moved}")
-    core.set_temperature(temperature)
-    figures["drift_pct_per_k"] = (figures["drift_hot_pct"] - figures["drift_cold_pct"]) / 40
-
-    # temperature span, either side, that the gain limit leaves after the residual
-    margin = GAIN_LIMIT_PCT - abs(figures["gain_error_pct"])
-    worst_slope = max(abs(figures["drift_hot_pct"]), abs(figures["drift_cold_pct"])) / 20
-    figures["temperature_window_k"] = max(margin, 0.0) / max(worst_slope, 1e-6)
 
     # same code across the supply range, no recalibration
     worst = 0.0
@@ -416,11 +420,27 @@ def calibration_figures(core, code, split, difference):
             continue
         core.set_supply(supply)
         moved, _ = calibration_run(core, code, code + split)
-        error = 100.0 * (moved / trim.TARGET * step / level_unit - 1)
+        error = 100.0 * (moved / trim.TARGET - 1)
         progress(f"at {supply:g} V: C_A - C_B = {moved}, gain error {error:+.3f} %")
         worst = max(worst, error, key=abs)
     core.set_supply(nominal)
     figures["gain_error_supply_pct"] = worst
+
+    # same code, 20 K either side, each in a session loaded at that temperature,
+    # because a temperature changed inside one session gave a false -21% at -20 K
+    for name, shift in (("drift_hot_pct", 20), ("drift_cold_pct", -20)):
+        moved_core = core.at_temperature(core.temperature + shift)
+        moved, _ = calibration_run(moved_core, code, code + split)
+        figures[name] = 100.0 * (moved / difference - 1)
+        progress(f"at {moved_core.temperature:g} C: C_A - C_B = {moved}")
+        core.runs += moved_core.runs
+    figures["drift_pct_per_k"] = (figures["drift_hot_pct"] - figures["drift_cold_pct"]) / 40
+
+    # temperature span, either side, that the gain limit leaves after the residual
+    margin = GAIN_LIMIT_PCT - abs(figures["gain_error_pct"])
+    worst_slope = max(abs(figures["drift_hot_pct"]), abs(figures["drift_cold_pct"])) / 20
+    figures["temperature_window_k"] = max(margin, 0.0) / max(worst_slope, 1e-6)
+
     return figures
 
 

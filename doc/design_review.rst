@@ -32,7 +32,8 @@ First review of the plan
      - serious
      - Rcal, a copy of Rin, is switched from VCM onto the summing node for the pulse alone.
      - ``calibration`` bench prints ``level_step_error_pct``, the level against the conversion
-       step measured in the same session.
+       step measured in the same session. The step reading does not yet follow R*C across the
+       corners and is listed in the design failures, so R2 and R3 are not closed.
    * - R3
      - On entering hold, the node between the DAC switches and Rdac floats at a reference and
        drains 15 to 25 fC with the level's sign into the summing node (0.8% of a unit).

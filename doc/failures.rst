@@ -88,6 +88,64 @@ LVT ring too low
    uses standard-Vt devices, whose rail reaches 1.24 V at ss_cold and leaves 0.46 V for the PMOS
    current sources at 1.7 V.
 
+Centre frequency following the threshold
+   With a fixed I0 the ring's centre was 15.0 MHz at ss_cold, 18.0 at tt and 22.5 at ff_hot,
+   because the rail that a given current needs follows the PMOS threshold, and at ss_cold ring P
+   stopped at -1.8 units. I0 now adds a part that tracks that rail: a PMOS replica of a ring
+   pull-up, gate at VSS and fed 1 uA, gives a voltage that an NMOS (W 1 um, L 8 um) turns into a
+   square-law current. The centre is 20.2 to 21.4 MHz at all three corners.
+
+Replica stack taller than the supply
+   An NMOS diode over a PMOS diode needed 1.5 to 1.9 V, more than 1.7 V allows. The ring rail
+   follows one PMOS threshold, so a single PMOS replica serves.
+
+Vgs over R does not track
+   A Vgs/R reference moved less than 1% over the corners, because res_high_po moves with the
+   threshold (+9.4% and -8.7%). The tracking part is a square-law current instead.
+
+Per-ring bow
+   Each ring alone bows 1.0 to 1.7% of span, because its rail rises about 12% over the tail
+   current range and frequency against current compresses. The bow is even-order and cancels in
+   fP - fN (0.004 to 0.014% of span), which is what the recombination reads. It is not fixed.
+
 Bench measures that kept old values
    ``let`` vectors made inside a loop vanished at the next transient, and a failed measure kept its
    old value. The linearity deck keeps results in ``set`` variables and zeroes each measure first.
+   A ``meas ... when`` result line also parsed as a printed figure, twice, so the deck uses the
+   ``trig at=0`` form, whose result line does not.
+
+Whole core and benches
+----------------------
+
+Simulation time of the whole core
+   The first whole-core transient ran at about 3 ns of circuit time per CPU second, with 23 ms of
+   matrix load for each accepted point and 6.6 Newton iterations per point. KLU instead of the
+   default sparse solver cut the factor time from 12 to 4.6 s in a 400 ns test. A trim trial
+   simulates both levels in one transient, the calibration bench runs on the feedback and ring
+   path without the quantizer and divider (about three times faster a trial), and a trial's level
+   sequence was cut from 94 to 68 CLK cycles.
+
+Ring frequency error from a coarse step
+   With a 1 ns step limit, single ring periods scattered by +-1.5% around their mean, which is
+   numerical and not physical: with 50 ps they agree to 0.004%. A 200 ps limit leaves about
+   0.05%, at 60% of the CPU time of 100 ps. The conversion needs the same limit, because phase
+   error in the rings accumulates into the recombined mean.
+
+Temperature changed inside a session
+   ``option temp`` inside one ngspice session gave C_A - C_B = 9673 at 7 C against 12449 from a
+   deck loaded at 7 C (27 C: 12298). The drift runs load the deck again at each temperature.
+
+Conversion step that does not follow R*C
+   The calibration bench compares each level with the conversion's own step, taken from the
+   state's slope inside DAC periods while the bench alternates the decision. The levels follow
+   1/(R*C) as expected (0.322, 0.379 and 0.462 V at ss_cold, tt and ff_hot), but the step reads
+   0.358, 0.385 and 0.394 V, which cannot be right for a current set by Rdac into C. The
+   measurement is suspect and ``level_step_error_pct`` (-10.0, -1.6 and +17.1%) is not used by
+   any row. At tt, a cycle of hold between the clamp and the drive moved the level by +0.4%,
+   because the DAC's P switch then turns on without waiting for the clamp switch to open. Not
+   resolved yet.
+
+Linearity sweep window
+   The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
+   at -1.875 units, and stopped. The sweep window is 36 CLK cycles, enough for two rising edges
+   down to 4.5 MHz.
