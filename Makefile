@@ -7,9 +7,17 @@ CELLS = fanmash_ota fanmash_tgate fanmash_comparator fanmash_dac fanmash_vtoi \
 	fanmash_vco fanmash_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff bench clean
+.PHONY: all deps netlists test signoff bench clean
 
 all: netlists
+
+# Python packages that the benches and tests import
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -20,14 +28,14 @@ build/xschem/%.spice: xschem/%.sch
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
-test:
+test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists
+signoff: deps netlists
 	signoff run signoff/fanmash.toml
 
 # one bench at one corner while designing: make bench BENCH=dc_pos CORNER=ss_cold
-bench: netlists
+bench: deps netlists
 	signoff sim signoff/fanmash.toml $(BENCH) --corner $(CORNER)
 
 clean:
