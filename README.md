@@ -40,6 +40,30 @@ the `signoff` bench that printed it.
 
 RESULTS_TABLE
 
+## Benches
+
+| Bench | Circuit | What it prints |
+|---|---|---|
+| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `idd_ma` (VDDA and VDDD), `swing_peak_units`, `density` (y2P - y2N) |
+| `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs` |
+| `calibration` | feedback and ring path | trim search: `gain_error_pct` at the kept code, `untrimmed_error_pct` at code 64, `level_step_error_pct`, drift 20 K either side, `gain_error_supply_pct` over 1.7 to 1.9 V |
+| `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz` |
+| `startup` | whole core | supplies and references ramp from zero in 1 us: `settle_us` until the integrator common mode is within 20 mV of VCM and both rings run |
+| `ota_loop` | integrator | differential and CMFB loop phase margins with the integrator loads |
+| `noise` | integrator | input-referred noise to 156.25 kHz at 125 C, with the resistor and OTA parts; an estimate from `.noise`, because ngspice has no periodic noise analysis |
+
+The trim search runs the calibration's own sequence: seven trial bits from the MSB down, then the
+nearest of c, c + 1/2 (ring N one code higher) and c + 1. Each trial resets the integrator, drives
+the DAC up (level A) or down (level B) for exactly one fs1 period with Rcal closed, clamps the DAC
+for one CLK cycle and holds. The counts are taken from the ring edges in a 18-cycle window after
+the hold has settled and scaled to the 16384-cycle count window, because a full window of
+transistor simulation would take hours. The whole-core benches run the search and the conversion
+in one ngspice session on one netlist, so a mismatch sample is calibrated and measured on the same
+devices.
+
+`ota_start`, `vco_sweep`, `vco_supply`, `comparator`, `dac` and `bias` are block benches for
+design work; no row reads them. `vco_sweep` and `vco_supply` take the trim code as a parameter.
+
 ## Using it
 
 You need `signoff`, ngspice 45 with its shared library, xschem and the SKY130 kit under
