@@ -35,10 +35,40 @@ spectrum is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no layout is drawn yet) and names
-the `signoff` bench that printed it.
+Every figure below comes from the transistor-level schematic (no layout is drawn yet), from the
+whole `signoff run signoff/fanmash.toml` of commit 6aac73c in a clean clone, and names the bench
+that printed it. Mismatch rows draw fixed-seed samples at tt.
 
-RESULTS_TABLE
+| Row (specification's limit) | Bench | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.65 | -0.48 | -0.16 | met |
+| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.11 | -0.03 | -0.11 | met |
+| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.16, -0.16, -0.48 | | | met |
+| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +0.09 | | | met |
+| Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.68 | | | met |
+| Gain error at the selected code (+-0.8%) | `calibration` | +0.08 | -0.02 | +0.24 | met |
+| The same, 5 mismatch samples (+-0.8%) | `calibration` | -0.02 to +0.34 | | | met |
+| Untrimmed gain error at code 64 (reported) | `calibration` | +0.46 | -25.4 | +39.9 | stretch |
+| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.049 | 0.010 | 0.041 | met |
+| OTA phase margin (at least 55 deg) | `ota_loop` | 83.6 | 106.1 | 63.5 | met |
+| CMFB phase margin (at least 45 deg) | `ota_loop` | 76.6 | 83.9 | 69.6 | met |
+| Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 28.4 | 30.0 | 26.6 | met |
+| Start-up after a supply ramp (at most 5 us) | `startup` | 1.40 | 1.53 | 1.33 | met |
+| Gain error across 1.7 to 1.9 V, code kept (+-0.8%, the project's row) | `calibration` | +0.77 | +2.38 | -0.36 | pending |
+
+Other figures of the same run: each ring alone deviates 1.5, 1.1 and 1.9% of span from a straight
+line at tt, ss_cold and ff_hot (the difference that the recombination reads deviates 0.05% or
+less), the rings run from 4.4 to 34.8 MHz across +-1.875 units at the selected code, the selected
+codes are 63 + 1/2, 112 and 24 + 1/2, and the calibrated gain drifts -0.06%/K at tt (-0.058 at
+ss_cold, -0.098 at ff_hot), which leaves a temperature window of 11.7 K either side of the
+calibration temperature at tt after the residual. The longest bench run, `dc_pos` on its third mismatch
+sample, took 2285 s of CPU time; a whole-core DC or sine run takes 2000 to 2285 s, a calibration
+run about 1040 s and a linearity run about 1030 s. The whole CI run took 91 minutes on 8 cores,
+against an aim of 30 minutes.
+
+The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the calibration logic and
+its flow, the drawn VCO and the four planted faults are not built yet. They stand in
+`signoff/pending` with their reasons, together with the supply row above.
 
 ## Benches
 
