@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each entry gives the failure as it was met, its cause and its fix. Figures come from the schematic
-unless an entry says otherwise.
+Each entry gives the failure as it was met, its cause and its fix. Every figure comes from the
+schematic, from a ``signoff sim`` run of the block's own bench (``ota_loop``, ``noise``,
+``ota_start``, ``comparator``, ``dac``, ``vco_sweep``, ``vco_supply``) or of a whole-core bench at
+the corner that the entry names, made while the block was designed. Those runs are not kept; the
+figures of the final design are the README's, from the clean-clone sign-off run.
 
 OTA and integrator
 ------------------

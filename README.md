@@ -74,7 +74,7 @@ its flow, the drawn VCO and the four planted faults are not built yet. They stan
 
 | Bench | Circuit | What it prints |
 |---|---|---|
-| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `idd_ma` (VDDA and VDDD), `swing_peak_units`, `density` (y2P - y2N) |
+| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak differential state over the nominal 0.4 V unit, not the corner's own unit), `density` (y2P - y2N) |
 | `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs` |
 | `calibration` | feedback and ring path | trim search: `gain_error_pct` at the kept code, `untrimmed_error_pct` at code 64, `level_step_error_pct`, drift 20 K either side, `gain_error_supply_pct` over 1.7 to 1.9 V |
 | `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz` |
