@@ -1,5 +1,6 @@
-"""Binary trim search."""
+"""Bracketing trim search against the binary search."""
 
+import numpy as np
 import pytest
 
 from fanmash import trim
@@ -68,3 +69,95 @@ def test_missing_count_fails():
         trim.search(lambda p, n: None)
     with pytest.raises(ValueError):
         trim.search(lambda p, n: float("nan"))
+
+
+def binary_code(count, bits=trim.BITS, target=trim.TARGET):
+    """Reference: seven trials from the MSB down, bit kept at or below the target."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if count(trial) <= target:
+            code = trial
+    return code
+
+
+def monotone_curves(number, seed=20261221):
+    """Rising count curves over the 128 codes, with flats, jumps and both range ends."""
+    rng = np.random.default_rng(seed)
+    for index in range(number):
+        kind = index % 4
+        if kind == 0:
+            # near the design line, with some bow
+            start = rng.uniform(0.3, 1.4) * trim.TARGET
+            slope = start / rng.uniform(40, 110)
+            codes = np.arange(128)
+            curve = start + slope * codes + rng.uniform(-3, 3) * codes ** 2 / 128
+            curve = np.maximum.accumulate(np.round(curve))
+        elif kind == 1:
+            # random steps, some of them zero
+            steps = rng.integers(0, 400, 128) * (rng.random(128) < 0.7)
+            curve = rng.uniform(0.2, 1.2) * trim.TARGET + np.cumsum(steps)
+        elif kind == 2:
+            # one large jump somewhere
+            curve = np.cumsum(rng.integers(0, 60, 128)) + rng.uniform(0.5, 0.9) * trim.TARGET
+            curve[rng.integers(1, 128):] += rng.integers(500, 6000)
+        else:
+            # whole curve above or below the target
+            level = trim.TARGET * (1.2 if rng.random() < 0.5 else 0.3)
+            curve = level + np.cumsum(rng.integers(0, 20, 128))
+        yield [int(value) for value in curve]
+
+
+def test_bracketing_returns_binary_code():
+    differing = []
+    trials = []
+    for index, curve in enumerate(monotone_curves(2000)):
+        calls = []
+
+        def count(code, curve=curve, calls=calls):
+            calls.append(code)
+            return curve[code]
+
+        found = trim.bracket(count)
+        expected = binary_code(lambda c, curve=curve: curve[c])
+        if found != expected:
+            differing.append((index, expected, found))
+        trials.append(len(set(calls)))
+    print(f"trials per bracket: median {np.median(trials):.0f}, largest {max(trials)}")
+    assert not differing, f"curves where the codes differ (curve, binary, bracketing): {differing}"
+
+
+def test_search_keeps_a_neighbour_of_the_bracket():
+    for curve in monotone_curves(200, seed=7):
+        def measure(code_p, code_n, curve=curve):
+            return (curve[code_p] + curve[min(code_n, 127)]) // 2
+
+        code, split, _ = trim.search(measure)
+        base = binary_code(lambda c, curve=curve: curve[c])
+        assert (code, split) in ((base, 0), (base, 1), (base + 1, 0))
+
+
+def test_bracketing_is_short_on_the_design_line():
+    # about 4 to 6 trials where the counts follow r = (75 + code) / 139
+    for gain in (0.7, 0.85, 1.0, 1.2, 1.6):
+        calls = []
+
+        def measure(code_p, code_n, gain=gain):
+            calls.append(1)
+            return round(trim.TARGET * gain * ((75 + code_p) + (75 + code_n)) / 278)
+
+        trim.search(measure)
+        print(f"gain {gain}: {len(calls)} trials")
+        assert len(calls) <= 6
+
+
+def test_first_trial_is_lowest_gain():
+    calls = []
+
+    def measure(code_p, code_n):
+        calls.append((code_p, code_n))
+        return 100 * (75 + code_p)
+
+    code, _, _ = trim.search(measure)
+    assert calls[0] == (0, 0)
+    assert max(p for p, _ in calls) <= code + 1
