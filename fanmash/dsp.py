@@ -93,3 +93,47 @@ def sine_amplitude_error_pct_fs(decimated, cycles_per_sample, expected_fs,
     amplitude, _, _ = sine_fit(decimated, cycles_per_sample)
     droop = sinc3_gain(cycles_per_sample / factor, factor)
     return 100.0 * (amplitude / droop / FULL_SCALE - expected_fs)
+
+
+def _inband(values, band):
+    """Windowed spectrum of a decimated record, in-band bins without DC."""
+    window = np.blackman(values.size)
+    spectrum = np.fft.rfft((values - values.mean()) * window)
+    bins = np.arange(spectrum.size)
+    # the window's main lobe spans three bins either side of DC
+    keep = (bins > 3) & (bins <= band * values.size)
+    if not np.any(keep):
+        raise ValueError("record too short for the band")
+    return spectrum[keep]
+
+
+def cancellation(y1, y2p, y2n, level_fs, band=1 / 64, oversampling=OVERSAMPLING, g2=G2):
+    """How far stage 2 cancels stage 1's in-band quantization error.
+
+    The error of a DC record is split into its stage-1 part and the stage-2
+    part before the 1/G2 coefficient, each decimated by the sinc3 filter.
+    Returns the in-band stage-1 error over the residual, in dB, with the
+    nominal coefficient and with the coefficient that fits best, and the
+    best coefficient over the nominal one. band is in units of fs1.
+    """
+    y1 = _bits(y1, "y1", (-1, 1))
+    y2p = _bits(y2p, "y2p", (0, 1))
+    y2n = _bits(y2n, "y2n", (0, 1))
+    if not (y1.size == y2p.size == y2n.size):
+        raise ValueError("streams differ in length")
+    first = 0.5 * (y1[1:] + y1[:-1]) - level_fs * FULL_SCALE
+    density = y2p - y2n
+    second = oversampling * (density[1:] - density[:-1])
+    stage1 = _inband(decimate(first, oversampling), band)
+    stage2 = _inband(decimate(second, oversampling), band)
+
+    def power(spectrum):
+        return float(np.sum(np.abs(spectrum) ** 2))
+
+    # the fit is real because both parts share the window and the bins
+    inverse = -float(np.real(np.vdot(stage2, stage1))) / power(stage2)
+    nominal = power(stage1 + stage2 / g2)
+    best = power(stage1 + inverse * stage2)
+    reference = power(stage1)
+    return (10 * np.log10(reference / nominal), 10 * np.log10(reference / best),
+            (1 / inverse) / g2)

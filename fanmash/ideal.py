@@ -47,3 +47,20 @@ def simulate(inputs, ring_gain=7.5e6, centre=20e6, fs2=80e6,
         y2n[m] = sample_n ^ last_n
         last_p, last_n = sample_p, sample_n
     return y1, y2p, y2n
+
+
+def first_stage_drive(level, periods, dither=0.3, seed=1):
+    """DAC drive, one value per fs1 period, of a dithered first-order loop.
+
+    level is the input in state units per fs1 period (0.8 at full scale);
+    a drive of +1 raises the state by one unit. The dither makes the pattern
+    rich enough to separate the lags of a regression on it, and the state
+    stays within about 1 + |level| + dither units.
+    """
+    rng = np.random.default_rng(seed)
+    state = 0.0
+    drive = np.empty(periods)
+    for period in range(periods):
+        drive[period] = -1.0 if state + rng.uniform(-dither, dither) >= 0 else 1.0
+        state += level + drive[period]
+    return drive

@@ -88,3 +88,47 @@ def running_since(edges, largest_gap, stop):
     gaps = np.diff(edges)
     long = np.nonzero(gaps > largest_gap)[0]
     return float(edges[0] if long.size == 0 else edges[long[-1] + 1])
+
+
+def conversion_unit(states, drive, lags=16, oversampling=8):
+    """State change per fs1 period of full DAC drive, from a conversion record.
+
+    states holds the differential state at the end of each fs2 interval, one
+    more value than drive, which holds the DAC drive (+1 raises the state) in
+    each interval. The state change of each interval is regressed on the
+    drive of that interval and the lags - 1 before it, with a constant for the
+    input, so the whole DAC response counts and not a window of it. Returns
+    the unit in volts and the rms residual of the fit.
+    """
+    states = np.asarray(states, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if states.ndim != 1 or drive.ndim != 1 or states.size != drive.size + 1:
+        raise ValueError("need one more state than drive values")
+    if not np.all(np.isfinite(states)):
+        raise ValueError("non-finite state")
+    if not np.all(np.isin(drive, (-1, 1))):
+        raise ValueError("drive values outside -1 and +1")
+    if drive.size < 4 * (lags + 1):
+        raise ValueError("record too short for the regression")
+
+    # one row for each interval with a full history
+    steps = np.diff(states)[lags - 1:]
+    columns = [drive[lags - 1 - k:drive.size - k] for k in range(lags)]
+    design = np.column_stack(columns + [np.ones(steps.size)])
+    coefficients, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError("drive pattern too poor to separate the lags")
+    residual = steps - design @ coefficients
+    return oversampling * float(np.sum(coefficients[:lags])), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def stage2_gain_error_pct(difference, level_unit, unit, target):
+    """Stage-2 gain against its coefficient, referred to the conversion unit.
+
+    difference is C_A - C_B counted between levels A and B, which lie
+    level_unit either side of the reset state; the target is the count for
+    levels exactly one conversion unit either side.
+    """
+    if not (level_unit > 0 and unit > 0 and target > 0):
+        raise ValueError("levels, unit and target must be positive")
+    return 100.0 * (difference * unit / (level_unit * target) - 1)
