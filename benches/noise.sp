@@ -6,13 +6,15 @@ stage-1 input-referred noise to 156.25 kHz
 vdda vdda 0 {vdd}
 vss vss 0 0
 vcm vcmsrc 0 0.9
-rcm vcmsrc vcm 50
+rcm vcmsrc vcm 20
 vbuf vbufsrc 0 0.9
-rbuf vbufsrc vbuf 50
+rbuf vbufsrc vbuf 20
 vrefp vrefp 0 1.5
 vrefn vrefn 0 0.3
-ibias ibp vss 10u
-rbias ibp vss 10meg
+
+* bias current into the pin, OTA and V-to-I fed by the bias cell
+ibias vdda ibias 10u
+xbias ibias ib_ota ib_vtoi vdda vdda vss fanmash_bias
 
 * switch controls, conversion state
 vinen in_en 0 {vdd}
@@ -27,25 +29,33 @@ vinp vinpsrc vbuf dc 0 ac 1
 rsrcp vinpsrc vinp 100
 rsrcn vbuf vinn 100
 
-* DAC ends driven, 150 Ohm for the DAC switches
-rdacp vrefp dacp 150
-rdacn vrefn dacn 150
+* DAC converting, VREFP on DACP and VREFN on DACN
+vdacd dac_d 0 {vdd}
+vdacen dac_en 0 {vdd}
+vdacclamp dac_clamp 0 0
+xdac vrefp vrefn vcm dac_d dac_en dac_clamp dacp dacn vdda vss fanmash_dac
 
-xint vinp vinn dacp dacn vcm outp outn in_en in_enb cal calb rst rstb ibp vdda vss fanmash_integrator
+xint vinp vinn dacp dacn vcm outp outn in_en in_enb cal calb rst rstb ib_ota vdda vss fanmash_integrator
 
 * DC path for the operating point only, open above 1 Hz
 lfbp xint.sump outn 1e11
 lfbn xint.sumn outp 1e11
 
-* attenuator and comparator loads
-xrap1 outp tapp vss sky130_fd_pr__res_high_po_0p69 l=316.9
-xrap2 tapp vbuf vss sky130_fd_pr__res_high_po_0p69 l=20.09
-xran1 outn tapn vss sky130_fd_pr__res_high_po_0p69 l=316.9
-xran2 tapn vbuf vss sky130_fd_pr__res_high_po_0p69 l=20.09
-ctapp tapp 0 20f
-ctapn tapn 0 20f
-ccmpp outp 0 30f
-ccmpn outn 0 30f
+* next stage: attenuator and V-to-I, comparator evaluating
+* The V-to-I outputs go to the supply in place of the rings' diodes.
+xvtoi outp outn vcm vdda vdda ib_vtoi vdda vss fanmash_vtoi
+vcmpclk cmp_clk 0 {vdd}
+xcmp outp outn cmp_clk cmp_q cmp_qb vdda vss fanmash_comparator
+
+* The latch is bistable with its clock high, so the operating point is
+* steered to one decision.
+.nodeset v(xcmp.sn)=0 v(xcmp.rn)={vdd} v(cmp_q)={vdd} v(cmp_qb)=0
+
+* wire loads of the feedback path
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+cw_dacp dacp vss 5f
+cw_dacn dacn vss 5f
 
 .control
 set num_threads=1

@@ -5,14 +5,19 @@ integrator loop gain, differential and common mode
 * supplies and references
 vdda vdda 0 {vdd}
 vss vss 0 0
-vcm vcmsrc 0 0.9
-rcm vcmsrc vcm 50
-vbuf vbufsrc 0 0.9
-rbuf vbufsrc vbuf 50
 vrefp vrefp 0 1.5
 vrefn vrefn 0 0.3
-ibias ibp vss 10u
-rbias ibp vss 10meg
+vbuf vbufsrc 0 0.9
+rbuf vbufsrc vbuf 20
+
+* The OTA's VCM pin has a source of its own, so the common-mode injection
+* reaches the CMFB alone and not the attenuator or the DAC clamp.
+vcm vcmsrc 0 0.9
+rcm vcmsrc vcm 20
+
+* bias current into the pin, OTA and V-to-I fed by the bias cell
+ibias vdda ibias 10u
+xbias ibias ib_ota ib_vtoi vdda vdda vss fanmash_bias
 
 * switch controls, conversion state
 vinen in_en 0 {vdd}
@@ -26,12 +31,16 @@ vrstb rstb 0 {vdd}
 rsrcp vbuf vinp 100
 rsrcn vbuf vinn 100
 
-* DAC ends driven up, 150 Ohm for the DAC switches
-rdacp vrefp dacp 150
-rdacn vrefn dacn 150
+* DAC converting, VREFP on DACP and VREFN on DACN
+vdacd dac_d 0 {vdd}
+vdacen dac_en 0 {vdd}
+vdacclamp dac_clamp 0 0
+xdac vrefp vrefn vbuf dac_d dac_en dac_clamp dacp dacn vdda vss fanmash_dac
 
-* integrator with its OTA gates opened for injection
-xint vinp vinn dacp dacn vcm outp outn in_en in_enb cal calb rst rstb ibp vdda vss
+* integrator with its OTA gates opened for injection, on a supply of its own
+* so that the OTA's current can be read
+vddi vddi 0 {vdd}
+xint vinp vinn dacp dacn vcm outp outn in_en in_enb cal calb rst rstb ib_ota vddi vss
 + sump sumn gatep gaten fanmash_integrator_core
 vinjp gatep sump dc 0 ac 0
 vinjn gaten sumn dc 0 ac 0
@@ -48,19 +57,25 @@ lfbn sumn fbn 1e11
 vswn outn fbp dc 0
 vswp outp fbn dc 0
 
-* attenuator and comparator loads
-xrap1 outp tapp vss sky130_fd_pr__res_high_po_0p69 l=316.9
-xrap2 tapp vbuf vss sky130_fd_pr__res_high_po_0p69 l=20.09
-xran1 outn tapn vss sky130_fd_pr__res_high_po_0p69 l=316.9
-xran2 tapn vbuf vss sky130_fd_pr__res_high_po_0p69 l=20.09
-ctapp tapp 0 20f
-ctapn tapn 0 20f
-ccmpp outp 0 30f
-ccmpn outn 0 30f
+* next stage: attenuator and V-to-I, comparator evaluating
+* The V-to-I outputs go to the supply in place of the rings' diodes.
+xvtoi outp outn vbuf vdda vdda ib_vtoi vdda vss fanmash_vtoi
+vcmpclk cmp_clk 0 {vdd}
+xcmp outp outn cmp_clk cmp_q cmp_qb vdda vss fanmash_comparator
+
+* The latch is bistable with its clock high, so the operating point is
+* steered to one decision.
+.nodeset v(xcmp.sn)=0 v(xcmp.rn)={vdd} v(cmp_q)={vdd} v(cmp_qb)=0
+
+* wire loads of the feedback path
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+cw_dacp dacp vss 5f
+cw_dacn dacn vss 5f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sump) v(sumn) v(gatep) v(gaten) v(vcm) v(xint.xota.vs) v(xint.xota.tail) v(xint.xota.sub) i(vinjp) i(vinjn) i(vdda)
+save v(outp) v(outn) v(sump) v(sumn) v(gatep) v(gaten) v(vcm) v(xint.xota.vs) v(xint.xota.tail) v(xint.xota.sub) i(vinjp) i(vinjn) i(vddi)
 op
 let tail = v(xint.xota.tail)
 let vdiff = v(outp) - v(outn)
@@ -71,43 +86,38 @@ echo "tail_headroom_mv = $&tail_headroom_mv"
 let startup_gate_mv = 1000*v(xint.xota.sub)
 echo "startup_gate_mv = $&startup_gate_mv"
 
-* supply current, from a short transient
+* OTA current from a short transient
 * Shrink the DC paths for the transient, because the 1e11 H stalls the first step.
 alter lfbp 1m
 alter lfbn 1m
 tran 1n 2u
-meas tran ivdda avg i(vdda) from=1u to=2u
-let ota_idd_ua = -1e6*ivdda
+let ivdd = -1
+meas tran ivdd avg i(vddi) from=1u to=2u
+if ivdd > -1e-6
+  echo "ERROR: OTA supply current measure failed"
+  quit 1
+end
+let ota_idd_ua = -1e6*ivdd
 echo "ota_idd_ua = $&ota_idd_ua"
 
-* differential loop, voltage injection
+* differential loop gain
 alter lfbp 1e11
 alter lfbn 1e11
-alter vinjp acmag=0.5
-alter vinjn acmag=-0.5
-ac dec 50 1 1g
-let tv = -(v(sump) - v(sumn))/(v(gatep) - v(gaten))
-let aota = (v(outp) - v(outn))/(v(gatep) - v(gaten))
-* differential loop, current injection
-alter vinjp acmag=0
-alter vinjn acmag=0
-alter iinjp acmag=0.5
-alter iinjn acmag=-0.5
-ac dec 50 1 1g
-let ti = -(i(vinjp) - i(vinjn))/(1 - (i(vinjp) - i(vinjn)))
-let tv = ac1.tv
-let aota = ac1.aota
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180*cph(t)/pi
-let adb = db(aota)
-meas ac ugf when tdb=0 fall=1
-meas ac phu find tph when tdb=0 fall=1
+set loop_start = 1
+set loop_stop = 1g
+source benches/loop_gain.ctl
+if loop_failed > 0
+  echo "ERROR: loop-gain measure failed"
+  quit 1
+end
+let a0 = -1000
+let gbw = -1
 meas ac a0 find adb at=10
 meas ac gbw when adb=0 fall=1
-meas ac tpk max tdb
-let pm_deg = 180 + phu
-let ugf_mhz = ugf/1e6
+if (a0 < -999) or (gbw < 0)
+  echo "ERROR: OTA gain measure failed"
+  quit 1
+end
 let gbw_mhz = gbw/1e6
 let dc_gain_db = a0
 echo "loop peak $&tpk dB"
@@ -117,44 +127,51 @@ echo "dc_gain_db = $&dc_gain_db"
 echo "gbw_mhz = $&gbw_mhz"
 
 * common-mode loop, from the OTA's VCM pin to the sensed average
-alter iinjp acmag=0
-alter iinjn acmag=0
 alter vcm acmag=1
 ac dec 50 1 1g
 let h = v(xint.xota.vs)/v(vcm)
 let tcm = h/(1 - h)
 let tcmdb = db(tcm)
 let tcmph = 180*cph(tcm)/pi
+let cmugf = -1
+let cmphu = 1000
 meas ac cmugf when tcmdb=0 fall=1
 meas ac cmphu find tcmph when tcmdb=0 fall=1
+if (cmugf < 0) or (cmphu > 999)
+  echo "ERROR: common-mode loop measure failed"
+  quit 1
+end
 let cm_pm_deg = 180 + cmphu
 let cm_ugf_mhz = cmugf/1e6
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
+alter vcm acmag=0
 
 * DC gain with each output 0.45 V away from VCM, both signs
-alter vcm acmag=0
 alter vinjp acmag=0.5
 alter vinjn acmag=-0.5
-alter vswp dc=0.45
-alter vswn dc=-0.45
-op
-let vdiff = v(outp) - v(outn)
-echo "op: out diff $&vdiff V"
-ac dec 10 1 100
-let asw = db((v(outp) - v(outn))/(v(gatep) - v(gaten)))
-meas ac gain_pos find asw at=10
-let dc_gain_swing_pos_db = gain_pos
-echo "dc_gain_swing_pos_db = $&dc_gain_swing_pos_db"
-alter vswp dc=-0.45
-alter vswn dc=0.45
-op
-let vdiff = v(outp) - v(outn)
-echo "op: out diff $&vdiff V"
-ac dec 10 1 100
-let asw = db((v(outp) - v(outn))/(v(gatep) - v(gaten)))
-meas ac gain_neg find asw at=10
-let dc_gain_swing_neg_db = gain_neg
-echo "dc_gain_swing_neg_db = $&dc_gain_swing_neg_db"
+foreach sign 1 -1
+  let swing = 0.45*$sign
+  let swing_neg = -swing
+  alter vswp dc=$&swing
+  alter vswn dc=$&swing_neg
+  set side = pos
+  if $sign < 0
+    set side = neg
+  end
+  op
+  let vdiff = v(outp) - v(outn)
+  echo "op: out diff $&vdiff V"
+  ac dec 10 1 100
+  let asw = db((v(outp) - v(outn))/(v(gatep) - v(gaten)))
+  let gain_swing = -1000
+  meas ac gain_swing find asw at=10
+  if gain_swing < -999
+    echo "ERROR: swing gain measure failed"
+    quit 1
+  end
+  let dc_gain_swing_{$side}_db = gain_swing
+  echo "dc_gain_swing_{$side}_db = $&gain_swing"
+end
 .endc
 .end

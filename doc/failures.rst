@@ -57,6 +57,36 @@ Loop transient stalled at t = 0
    The bench's 1e11 H DC paths stopped the transient with 'timestep too small'. They are 1 mH in
    the transient that measures the supply current.
 
+Loop gain read with the wrong sign
+   ``ota_loop`` took the current ratio as -i_r/(1 - i_r), with i_r the current from the OTA gate
+   into the summing node, and printed 83.6, 106.1 and 63.5 degrees. Double injection needs
+   +i_r/(1 - i_r) there. The lines now sit in ``benches/loop_gain.ctl``, which the bench and a
+   two-pole macromodel case (``tests/cases/loop_gain_macromodel.sp``) both source, and the case
+   gives 66.87 degrees at 27.51 MHz against 66.87 degrees at 27.51 MHz from its transfer
+   function. With the mended lines and the real DAC, bias, V-to-I and comparator on the loop,
+   the first design gave 21.2, 13.9 and 18.4 degrees at tt, ss_cold and ff_hot.
+
+Margin lost to the input pair's gate capacitance
+   The lvt pair (W 180 um, L 3 um) put 2.6 pF on each summing node. Through C it loaded the
+   output with about 2.5 pF, and the second pole fell near the 40 MHz crossing. The pair is now
+   W 90 um, L 1.5 um, the Miller capacitor 3.6 pF and the nulling resistor L 3 um, which gives
+   76.8, 61.5 and 65.7 degrees at tt, ss_cold and ff_hot with the DC gain kept (79.2 dB at
+   ff_hot). A shorter second-stage device (L 1 um) also gave the margin, but only 73.8 dB at
+   ff_hot. The smaller pair raises the noise estimate from 28.5 to 29.3 uVrms at tt.
+
+Comparator latch at the operating point
+   With the comparator loading the loop bench at its clock high, the operating point at ff_hot
+   stopped with 'timestep too small'. The benches steer the latch to one decision with
+   ``.nodeset``.
+
+Overshoot after the calibration drive
+   ``integrator_step`` shows the state 8.1, 6.1 and 8.1% beyond its held level at tt, ss_cold and
+   ff_hot once the drive ends, against 2% proposed, and settled to 0.1% in 29, 37 and 26 ns. The
+   excursion starts at the clamp edge, when the DAC ends move 0.6 V to VCM and the summing nodes
+   swing from +22 to -28 mV differential (and 54 mV in common mode) within 3 ns, which C carries
+   to the output. The loop margin sets the recovery, not the first excursion: the first design
+   gave 10.6% and 140 ns at tt on the same bench. This is open.
+
 Comparator, DAC and bias
 ------------------------
 

@@ -176,8 +176,8 @@ C {devices/lab_pin.sym} 420 -270 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l35 lab=VSS}
 T {tail, 90 uA: 80 uA for the pair plus the 10 uA of the cascode bias} 490 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -500 0 0 {name=M1
-W=180
-L=3
+W=90
+L=1.5
 nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,10 +193,10 @@ C {devices/lab_pin.sym} 220 -530 0 1 {name=l36 lab=C1}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l37 lab=INP}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l38 lab=TAIL}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l39 lab=VSS}
-T {lvt NMOS input: low flicker and enough tail headroom at 0.9 V common mode} 290 -540 0 0 0.25 0.25 {}
+T {lvt NMOS input, enough tail headroom at 0.9 V common mode. A quarter of the first cut's area: its gate capacitance loads the summing node and, through C, the output, and the flicker it adds stays inside the noise row} 290 -540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -500 0 0 {name=M2
-W=180
-L=3
+W=90
+L=1.5
 nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,20 +404,20 @@ C {devices/lab_pin.sym} 1620 -270 0 1 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l83 lab=VSS}
 T {matched to M7} 1690 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 900 -600 0 0 {name=RZ1
-L=4.5
+L=3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -630 0 1 {name=l84 lab=D1}
 C {devices/lab_pin.sym} 900 -570 0 1 {name=l85 lab=Z1}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l86 lab=VSS}
-T {nulling resistor, well above 1/gm5: the zero sits in the left half plane and sets the margin at ff, 125 C} 960 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=20.5 L=20.5 MF=2 spiceprefix=X}
+T {nulling resistor, above 1/gm5: the left-half-plane zero sits near the integrator's output pole and holds the margin at ff, 125 C; a longer one flattens the loop at ss, -40 C} 960 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -480 0 1 {name=l87 lab=Z1}
 C {devices/lab_pin.sym} 900 -420 0 1 {name=l88 lab=OUTP}
-T {Miller capacitor sets GBW with gm1} 960 -490 0 0 0.25 0.25 {}
+T {Miller capacitor, about 3.6 pF: sets GBW with gm1 and splits the poles against the integrator load} 960 -490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -600 0 0 {name=RZ2
-L=4.5
+L=3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -425,7 +425,7 @@ C {devices/lab_pin.sym} 1400 -630 0 1 {name=l89 lab=D2}
 C {devices/lab_pin.sym} 1400 -570 0 1 {name=l90 lab=Z2}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l91 lab=VSS}
 T {matched to RZ1} 1460 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=20.5 L=20.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -480 0 1 {name=l92 lab=Z2}
 C {devices/lab_pin.sym} 1400 -420 0 1 {name=l93 lab=OUTN}
 T {matched to CC1} 1460 -490 0 0 0.25 0.25 {}
