@@ -147,6 +147,28 @@ Bench measures that kept old values
    A ``meas ... when`` result line also parsed as a printed figure, twice, so the deck uses the
    ``trig at=0`` form, whose result line does not.
 
+Trim out of range at the crossings
+   At ss, 125 C, 1.7 V with res and cap high the trim search ran out at code 127, about 4.6%
+   short, and at ff, -40 C, 1.9 V with res and cap low it needed code 13. With r = (75 + code)/139
+   the 127 codes span r by 2.7 to 1, but the fixed 75 units put most of that span above the
+   codes needed. The trim is now r = (48 + code)/86 with units of W 0.5 um and L 2 um, which
+   spans 3.0 to 1 between codes 8 and 119 and moves r by at most 2.1% a code. The ``vco_code``
+   bench reads code 17.7 at ff, -40 C and 95.1 at ss, 125 C.
+
+Ring centres apart under mismatch
+   At ss, 125 C, 1.7 V one mismatch sample put the two ring centres at 15.3 and 19.3 MHz, because
+   each ring subtracts r times the 20 uA common current of one input from that of the other through
+   separate weak-inversion mirrors, and a few percent of mismatch there is 15 to 20% of I0. The
+   V-to-I's tail is now 15 uA a side, the trim units are four times larger in gate area, and the
+   NMOS subtraction mirror is W 8 um, L 4 um.
+
+Centre frequency against temperature at the crossings
+   The tracking part of I0 holds the centre at tt, ss_cold and ff_hot (20.2 to 21.5 MHz in
+   ``vco_code``), but not at the crossings: 27.2 MHz at ff, -40 C, 1.9 V and 17.2 MHz at ss,
+   125 C, 1.7 V. At the first, ring P reaches 40.7 MHz at +1.875 units, above fs2/2. The square-law
+   current on the replica rail rises faster toward cold than the ring rail does, and slower toward
+   the slow process. It is not fixed yet.
+
 Whole core and benches
 ----------------------
 

@@ -351,12 +351,12 @@ mult=1}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l105 lab=SP}
 C {devices/lab_pin.sym} 840 1070 0 1 {name=l106 lab=SN}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l107 lab=VSS}
-T {degeneration 4.8k; with 2/gm of the pair it gives about 2 uA per 25 mV, which centres the trim range over the corners} 880 980 0 0 0.2 0.2 {}
+T {degeneration 4.8k; with 2/gm of the pair at 15 uA it sets the gain that puts the codes needed between 17 and 96 over the corners and crossings} 880 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MT1
 W=4
 L=2
 nf=1
-mult=2
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -370,12 +370,12 @@ C {devices/lab_pin.sym} 20 1270 0 1 {name=l108 lab=SP}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l109 lab=NB}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l111 lab=VSS}
-T {split tail, I_T/2 each; L=2 for output resistance, low Vdsat for the ss_cold source level} 60 1240 0 0 0.2 0.2 {}
+T {split tail, I_T/2 = 15 uA each (3 units on a 2-unit diode) so less common current passes the trim mirrors; L=2 for output resistance, low Vdsat for the ss_cold source level} 60 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1300 0 0 {name=MT2
 W=4
 L=2
 nf=1
-mult=2
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -393,7 +393,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 840 1300 0 0 {name=MNB
 W=4
 L=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 860 1270 0 1 {name=l116 lab=NB}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l117 lab=NB}
 C {devices/lab_pin.sym} 860 1330 0 1 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 860 1300 0 1 {name=l119 lab=VSS}
-T {bias diode, 10 uA} 900 1240 0 0 0.2 0.2 {}
+T {bias diode, 10 uA in 2 units} 900 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MPB
 W=10
 L=2
