@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from fanmash import dsp, measure, trim                      # noqa: E402
+from fanmash import dsp, ideal, measure, trim               # noqa: E402
 from fanmash.ngspice import Session, progress, signoff_environment   # noqa: E402
 
 # A 1 ns step limit left +-1.5% of numerical error on single ring periods;
@@ -20,7 +20,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_PERIOD = 12.5e-9
 FIRST_EDGE = 5e-9
 FS1_EDGES = 8
-STATE_UNIT = 0.4          # V differential per fs1 period of full DAC current
 VCM = 0.9
 FULL_SCALE_V = 1.2
 SUPPLY_RANGE = (1.7, 1.8, 1.9)
@@ -30,9 +29,11 @@ GAIN_LIMIT_PCT = 0.8
 CONTROLS = ["rst_n", "mode_conv", "cal_drive", "cal_dir", "cal_clamp", "cal_r",
             "int_rst", "in_en"]
 
-# count window of the short calibration run, in CLK cycles
-SETTLE_EDGES = 4
-WINDOW_EDGES = 18
+# count window of the short calibration run, in CLK cycles; the window opens
+# 100 ns into hold, once the loop has settled, and holds two periods of a
+# ring down to 6.7 MHz
+SETTLE_EDGES = 8
+WINDOW_EDGES = 24
 
 
 def edge(k):
@@ -278,7 +279,7 @@ def _calibration_transient(core, code_p, code_n):
         last = edge(start + HOLD_EDGE + SETTLE_EDGES + WINDOW_EDGES)
         for ring in ("p", "n"):
             f = measure.frequency(data["time"], data[f"r{ring}"], core.vdd / 2,
-                                  first, last, least_periods=1)
+                                  first, last, least_periods=2)
             counts[level + ring] = measure.counts_in_window(f)
         inside = (data["time"] >= first) & (data["time"] <= last)
         states[level] = float(np.mean(data["outp"][inside] - data["outn"][inside]))
@@ -287,8 +288,8 @@ def _calibration_transient(core, code_p, code_n):
 
 
 SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
-# long enough for two rising edges of a ring down to 4.5 MHz
-SWEEP_WINDOW_EDGES = 36
+# two whole periods of a ring down to 2.9 MHz
+SWEEP_WINDOW_EDGES = 56
 
 
 def linearity_sweep(core, code, split):
@@ -310,7 +311,7 @@ def linearity_sweep(core, code, split):
         inside = (data["time"] >= first) & (data["time"] <= last)
         state = float(np.mean(data["outp"][inside] - data["outn"][inside]))
         rings = [measure.frequency(data["time"], data[f"r{ring}"], core.vdd / 2, first, last,
-                                   least_periods=1) for ring in "pn"]
+                                   least_periods=2) for ring in "pn"]
         progress(f"  {cycles:+3d} cycles: state {state:+.4f} V, rings {rings[0] / 1e6:.3f} "
                  f"and {rings[1] / 1e6:.3f} MHz")
         points.append((state, *rings))
@@ -367,46 +368,73 @@ def conversion_run(core, differential, frequency, fs1_cycles):
     current = -(data["i(vdda)"][window] + data["i(vddd)"][window])
     idd = float(np.trapezoid(current, t) / (t[-1] - t[0]))
     state = data["outp"][window] - data["outn"][window]
-    return y1, y2p, y2n, idd, float(np.max(np.abs(state)))
+
+    # the DAC drives against the decision
+    states = interval_states(core, data, np.concatenate([[ends[0] - CLOCK_PERIOD], ends]))
+    return y1, y2p, y2n, idd, float(np.max(np.abs(state))), states, -y1
 
 
-def conversion_step(core, fs1_cycles=6):
-    """State change per fs1 period of full DAC current in conversion, zero input.
+def interval_states(core, data, starts):
+    """Differential state at each interval boundary."""
+    state = data["outp"] - data["outn"]
+    return np.interp(starts, data["time"], state)
 
-    The decision alternates every fs1 period, switching where the retiming flop
-    would, and the slope is taken inside each DAC period away from its edges.
+
+RECORD_LEVEL_FS = 0.25
+RECORD_PERIODS = 24
+
+
+def conversion_record(core, periods=RECORD_PERIODS):
+    """State and DAC drive of a conversion on the calibration path.
+
+    The bench drives the DAC decision with a dithered first-order pattern for
+    a DC input of RECORD_LEVEL_FS, switching where the retiming flop would, so
+    the integrator sees conversion with its input and DAC both connected.
     """
-    decisions = [(edge(7 + FS1_EDGES * period) + 300e-12, period % 2)
-                 for period in range(fs1_cycles + 1)]
+    pattern = ideal.first_stage_drive(RECORD_LEVEL_FS * 0.8, periods)
+    first = 7
+    decisions = [(edge(first + FS1_EDGES * period) + 300e-12, int(value > 0))
+                 for period, value in enumerate(pattern)]
     events = {"rst_n": [(mid(0), 1)], "int_rst": [(0, 1), (mid(3), 0)],
               "mode_conv": [(0, 1)], "in_en": [(0, 1)], "y1b": decisions}
     core.set_controls(events)
-    core.set_input(0.0)
-    stop = edge(7 + FS1_EDGES * fs1_cycles)
+    core.set_input(RECORD_LEVEL_FS * FULL_SCALE_V)
+    stop = edge(first + FS1_EDGES * periods) + 1e-9
     data = core.transient(stop, ["outp", "outn"])
-    state = data["outp"] - data["outn"]
-    slopes = []
-    for period in range(2, fs1_cycles - 1):
-        begin = edge(7 + FS1_EDGES * period) + 25e-9
-        end = edge(7 + FS1_EDGES * (period + 1)) - 5e-9
-        rise = np.interp(end, data["time"], state) - np.interp(begin, data["time"], state)
-        slopes.append(abs(rise) / (end - begin))
-    return float(np.mean(slopes)) * FS1_EDGES * CLOCK_PERIOD
+
+    # intervals from the second period on, bounded where the DAC switches
+    skip = FS1_EDGES
+    starts = edge(first + np.arange(skip, FS1_EDGES * periods + 1)) + 300e-12
+    drive = np.repeat(pattern, FS1_EDGES)[skip:]
+    return interval_states(core, data, starts), drive
 
 
-def calibration_figures(core, code, split, difference):
-    """Gain against the conversion's own step, spread and temperature drift."""
-    figures = {}
+def unit_figures(states, drive, level_unit, difference):
+    """Conversion unit, the level against it, and the stage-2 gain error."""
+    unit, residual = measure.conversion_unit(states, drive)
+    if unit <= 0:
+        raise ValueError(f"conversion unit {unit:.4g} V: the DAC drive has the wrong sign")
+    return {"conversion_unit_v": unit,
+            "unit_fit_residual_mv": residual * 1e3,
+            "level_unit_v": level_unit,
+            "level_error_pct": 100.0 * (level_unit / unit - 1),
+            "gain_error_pct": measure.stage2_gain_error_pct(difference, level_unit, unit,
+                                                            trim.TARGET)}
+
+
+def calibration_figures(core, code, split, difference, sampled):
+    """Gain against the conversion unit, spread, supply and temperature drift.
+
+    A mismatch sample computes only what its rows read: the gain, the level
+    against the unit and the kept code.
+    """
     _, states = calibration_run(core, code, code + split)
     level_unit = (states["a"] - states["b"]) / 2
-    step = conversion_step(core)
-    figures["level_unit_v"] = level_unit
-    figures["conversion_step_v"] = step
-    figures["level_step_error_pct"] = 100.0 * (level_unit / step - 1)
-
-    # counts between the two levels against the target; the level's own error
-    # against conversion is the separate level_step_error_pct
-    figures["gain_error_pct"] = 100.0 * (difference / trim.TARGET - 1)
+    progress("conversion record")
+    figures = unit_figures(*conversion_record(core), level_unit, difference)
+    figures["count_error_pct"] = 100.0 * (difference / trim.TARGET - 1)
+    if sampled:
+        return figures
 
     progress("mid code, untrimmed")
     untrimmed, _ = calibration_run(core, 64, 64)
@@ -445,6 +473,8 @@ def calibration_figures(core, code, split, difference):
 
 
 RAMP = 1e-6
+# long record outside CI: 261 fs1 cycles resolve the band in 4 bins or more
+LONG_PERIODS = 261
 
 
 def startup_run(core, stop=6e-6):
@@ -483,12 +513,13 @@ def report(figures, core, started):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["dc_pos", "dc_neg", "sine", "calibration", "linearity",
-                                          "startup"])
+                                          "startup", "long_record"])
     args = parser.parse_args()
     header, netlist, run_dir = signoff_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     started = time.process_time()
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
 
     circuit = "calibration" if args.bench in ("calibration", "linearity") else "core"
     progress(f"{args.bench}: loading the {circuit} circuit at {os.environ.get('SIGNOFF_CORNER')}")
@@ -513,27 +544,40 @@ def main():
 
     if args.bench == "calibration":
         figures = {"trim_code": code, "trim_split": split}
-        figures.update(calibration_figures(core, code, split, difference))
+        figures.update(calibration_figures(core, code, split, difference, sampled))
         report(figures, core, started)
         return
 
-    level_fs = {"dc_pos": 0.4, "dc_neg": -0.4, "sine": 0.4}[args.bench]
+    level_fs = {"dc_pos": 0.4, "dc_neg": -0.4, "sine": 0.4, "long_record": 0.4}[args.bench]
     frequency = 10e6 / 64 if args.bench == "sine" else 0.0
-    progress(f"conversion at {level_fs:+.2f} FS")
-    y1, y2p, y2n, idd, swing = conversion_run(core, level_fs * FULL_SCALE_V, frequency, 67)
+    periods = LONG_PERIODS if args.bench == "long_record" else 67
+    progress(f"conversion at {level_fs:+.2f} FS for {periods} fs1 cycles")
+    y1, y2p, y2n, idd, swing, states, drive = conversion_run(
+        core, level_fs * FULL_SCALE_V, frequency, periods)
     decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n))
 
     figures = {"trim_code": code, "trim_split": split,
-               "gain_error_at_code_pct": 100.0 * (difference / trim.TARGET - 1)}
-    if args.bench == "sine":
+               "count_error_pct": 100.0 * (difference / trim.TARGET - 1)}
+
+    # stage-2 gain referred to this run's own conversion unit
+    _, levels = calibration_run(core, code, code + split)
+    figures.update(unit_figures(states, drive, (levels["a"] - levels["b"]) / 2, difference))
+
+    if args.bench == "long_record":
+        nominal, best, ratio = dsp.cancellation(y1, y2p, y2n, level_fs)
+        figures["cancellation_nominal_db"] = nominal
+        figures["cancellation_best_db"] = best
+        figures["best_coefficient_ratio"] = ratio
+    elif args.bench == "sine":
         figures["amplitude_error_pct_fs"] = dsp.sine_amplitude_error_pct_fs(
             decimated[-64:], 1 / 64, level_fs)
     else:
         figures["error_pct_fs"] = dsp.dc_error_pct_fs(decimated, level_fs)
         figures["density"] = float(np.mean(y2p[-512:]) - np.mean(y2n[-512:]))
         figures["y1_mean"] = float(np.mean(y1[-512:]))
-    figures["idd_ma"] = idd * 1e3
-    figures["swing_peak_units"] = swing / STATE_UNIT
+    if not sampled:
+        figures["idd_ma"] = idd * 1e3
+        figures["swing_peak_units"] = swing / figures["conversion_unit_v"]
     report(figures, core, started)
 
 
