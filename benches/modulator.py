@@ -30,10 +30,10 @@ CONTROLS = ["rst_n", "mode_conv", "cal_drive", "cal_dir", "cal_clamp", "cal_r",
             "int_rst", "in_en"]
 
 # count window of the short calibration run, in CLK cycles; the window opens
-# 100 ns into hold, once the loop has settled, and holds two periods of a
-# ring down to 6.7 MHz
-SETTLE_EDGES = 8
-WINDOW_EDGES = 24
+# 75 ns into hold, twice the integrator's settling time to 0.1%, and holds two
+# periods of a ring down to 8 MHz
+SETTLE_EDGES = 6
+WINDOW_EDGES = 20
 
 
 def edge(k):
