@@ -52,21 +52,18 @@ Xffn clk rn 0 0 vddd vddd qn sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-let vnom = @vdda[dc]
 let tstart = 0.3u
 let cycles = 5
 set nfail = 0
 
-* gain from +-0.36 V (+-0.9 units) at vdd, vdd - 0.1 V and vdd + 0.1 V
+* gain from +-0.36 V (+-0.9 units) at 1.8 V, 1.7 V and 1.9 V on VDDA at every corner
 foreach s 0 1 2
+  let vs = 1.8
   if $s = 1
-    let vs = vnom - 0.1
+    let vs = 1.7
   end
   if $s = 2
-    let vs = vnom + 0.1
-  end
-  if $s = 0
-    let vs = vnom
+    let vs = 1.9
   end
   alter vdda dc = $&vs
   foreach side 0 1

@@ -163,11 +163,16 @@ Ring centres apart under mismatch
    NMOS subtraction mirror is W 8 um, L 4 um.
 
 Centre frequency against temperature at the crossings
-   The tracking part of I0 holds the centre at tt, ss_cold and ff_hot (20.2 to 21.5 MHz in
-   ``vco_code``), but not at the crossings: 27.2 MHz at ff, -40 C, 1.9 V and 17.2 MHz at ss,
-   125 C, 1.7 V. At the first, ring P reaches 40.7 MHz at +1.875 units, above fs2/2. The square-law
-   current on the replica rail rises faster toward cold than the ring rail does, and slower toward
-   the slow process. It is not fixed yet.
+   The square-law current on a standard-Vt replica held the centre at tt, ss_cold and ff_hot
+   (20.2 to 21.5 MHz in ``vco_code``), but not at the crossings: 27.2 MHz at ff, -40 C, 1.9 V
+   and 17.2 MHz at ss, 125 C, 1.7 V, where ring P reached 40.7 MHz at +1.875 units. That current
+   fell to 0.2 times from -40 to 125 C while the ring needs about 0.78 times, and it was lower
+   at ss than at ff (0.9 times), while the ring needs 1.16 times more current at ss, about half
+   of it for the MIM cap corner. A larger fixed part with a smaller tracking part fixed the
+   temperature but left 18.4 MHz at ss_cold against 22.0 MHz at ff, -40 C. The replica and its
+   square-law NMOS are now lvt devices, whose thresholds move more over process, so the
+   tracking current is 1.4 to 1.7 times higher at ss than at ff. I0 is 7.8 uA from IBP plus 1.5
+   times that current.
 
 Whole core and benches
 ----------------------
