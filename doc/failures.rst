@@ -108,6 +108,27 @@ Rdac copy in the DAC bench
 Slow DAC bench
    A 2 ps step took 7 minutes of CPU time. A 20 ps step gives the same figures in about 50 s.
 
+Calibration level edge charge
+   At the end of the calibration drive the far end of Rdac stayed near the reference for about
+   1 ns after the VREFP PMOS switch turned off, lifted by the gate feedthrough of the 56u switch,
+   until the 2 kOhm clamp closed and settled. That charge reached the summing node with the
+   level's sign, so ``edge_pct`` in ``level_edge`` read +0.40 at tt, +0.82 at ss_cold and +0.28 at
+   ff_hot. The switch gate pull-ups and their predrivers are now about three times stronger, so
+   the switch turns off and its feedback sense trips sooner, and the clamp TG and its drivers are
+   eight times larger. ``edge_pct`` is +0.001 at tt and +0.03 at ff_hot, but still +0.25 at
+   ss_cold, where the slow logic leaves the node floating longer. The ss_cold case is open.
+
+Clamp alone too slow
+   Making only the clamp TG and its drivers four and eight times larger moved ``edge_pct`` at tt
+   from +0.40 to +0.29 and +0.25 (``level_edge`` deck, outside signoff), because most of the charge
+   flowed while the node floated before the clamp closed. The faster switch turn-off above was
+   needed as well.
+
+Slow level bench
+   ``level_edge`` makes four levels of 480 to 580 ns each and takes about 95 s of CPU time at each
+   corner. A maximum step of 200 ps is needed, because 300 ps to 1 ns moved ``edge_pct`` by
+   +0.03 at tt.
+
 V-to-I and VCO
 --------------
 
