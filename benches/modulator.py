@@ -288,8 +288,8 @@ def _calibration_transient(core, code_p, code_n):
 
 
 SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
-# two whole periods of a ring down to 2.9 MHz
-SWEEP_WINDOW_EDGES = 56
+# two whole periods of a ring down to 4 MHz
+SWEEP_WINDOW_EDGES = 40
 
 
 def linearity_sweep(core, code, split):
