@@ -214,6 +214,12 @@ class Core:
         return data
 
 
+# The reset switch discharges C with a time constant of about 12 ns at ss_cold,
+# so a level that follows another in one transient is reset for 8 CLK cycles
+# (about 8 time constants); 2 cycles left 2 mV of the previous level.
+RESET_EDGES = 8
+
+
 def level_events(start, direction, cycles=FS1_EDGES):
     """Reset, `cycles` CLK periods of DAC drive, one of clamp, then hold.
 
@@ -222,7 +228,7 @@ def level_events(start, direction, cycles=FS1_EDGES):
     hold starts one edge later (start + HOLD_EDGE for one fs1 period).
     """
     end = start + 2 + cycles
-    events = {"int_rst": [(mid(start - 1), 1), (mid(start + 1), 0)]}
+    events = {"int_rst": [(max(mid(start - RESET_EDGES + 1), 0), 1), (mid(start + 1), 0)]}
     if not cycles:
         events["cal_clamp"] = [(mid(start - 1), 1), (mid(end + 1), 0)]
     else:
@@ -264,7 +270,7 @@ def calibration_run(core, code_p, code_n):
 
 def _calibration_transient(core, code_p, code_n):
     start_a = 2
-    start_b = start_a + LEVEL_EDGES + 1
+    start_b = start_a + LEVEL_EDGES + RESET_EDGES - 1
     events = merge(START, level_events(start_a, 1), level_events(start_b, 0))
     core.set_controls(events)
     core.set_trim(code_p, code_n)
