@@ -30,10 +30,13 @@ CONTROLS = ["rst_n", "mode_conv", "cal_drive", "cal_dir", "cal_clamp", "cal_r",
             "int_rst", "in_en"]
 
 # count window of the short calibration run, in CLK cycles; the window opens
-# 75 ns into hold, twice the integrator's settling time to 0.1%, and holds two
-# periods of a ring down to 8 MHz
+# 75 ns into hold, twice the integrator's settling time to 0.1%, and spans
+# three periods of a ring down to 9.2 MHz, so that whatever its phase at least
+# two whole periods lie between its first and last rising edge
 SETTLE_EDGES = 6
-WINDOW_EDGES = 20
+WINDOW_EDGES = 26
+# the untrimmed trial at code 64 runs a ring down to about 5 MHz at ff_hot
+UNTRIMMED_WINDOW_EDGES = 64
 
 
 def edge(k):
@@ -253,36 +256,34 @@ def merge(*event_sets):
 
 
 HOLD_EDGE = 12
-LEVEL_EDGES = HOLD_EDGE + SETTLE_EDGES + WINDOW_EDGES
-
-
-def calibration_run(core, code_p, code_n):
+def calibration_run(core, code_p, code_n, window=WINDOW_EDGES):
     """Counts at levels A and B, scaled to the 16384-cycle window.
 
     Runs are kept by code, temperature and supply, so a repeated setting is
     not simulated twice.
     """
-    key = (code_p, code_n, core.temperature, core.vdd)
+    key = (code_p, code_n, core.temperature, core.vdd, window)
     if key not in core.levels:
-        core.levels[key] = _calibration_transient(core, code_p, code_n)
+        core.levels[key] = _calibration_transient(core, code_p, code_n, window)
     return core.levels[key]
 
 
-def _calibration_transient(core, code_p, code_n):
+def _calibration_transient(core, code_p, code_n, window):
+    level_edges = HOLD_EDGE + SETTLE_EDGES + window
     start_a = 2
-    start_b = start_a + LEVEL_EDGES + RESET_EDGES - 1
+    start_b = start_a + level_edges + RESET_EDGES - 1
     events = merge(START, level_events(start_a, 1), level_events(start_b, 0))
     core.set_controls(events)
     core.set_trim(code_p, code_n)
     core.set_input(0.0)
-    stop = edge(start_b + LEVEL_EDGES)
+    stop = edge(start_b + level_edges)
     data = core.transient(stop, ["rp", "rn", "outp", "outn"])
 
     counts = {}
     states = {}
     for level, start in (("a", start_a), ("b", start_b)):
         first = edge(start + HOLD_EDGE + SETTLE_EDGES)
-        last = edge(start + HOLD_EDGE + SETTLE_EDGES + WINDOW_EDGES)
+        last = edge(start + HOLD_EDGE + SETTLE_EDGES + window)
         for ring in ("p", "n"):
             f = measure.frequency(data["time"], data[f"r{ring}"], core.vdd / 2,
                                   first, last, least_periods=2)
@@ -294,8 +295,8 @@ def _calibration_transient(core, code_p, code_n):
 
 
 SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
-# two whole periods of a ring down to 4 MHz
-SWEEP_WINDOW_EDGES = 40
+# three periods of a ring down to 4 MHz
+SWEEP_WINDOW_EDGES = 60
 
 
 def linearity_sweep(core, code, split):
@@ -443,7 +444,7 @@ def calibration_figures(core, code, split, difference, sampled):
         return figures
 
     progress("mid code, untrimmed")
-    untrimmed, _ = calibration_run(core, 64, 64)
+    untrimmed, _ = calibration_run(core, 64, 64, UNTRIMMED_WINDOW_EDGES)
     figures["untrimmed_error_pct"] = 100.0 * (untrimmed / trim.TARGET - 1)
 
     # same code across the supply range, no recalibration
