@@ -7,7 +7,7 @@ CELLS = fanmash_ota fanmash_tgate fanmash_comparator fanmash_dac fanmash_vtoi \
 	fanmash_vco fanmash_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists test signoff bench clean
+.PHONY: all deps netlists test signoff bench long-record crossings clean
 
 all: netlists
 
@@ -37,6 +37,38 @@ signoff: deps netlists
 # one bench at one corner while designing: make bench BENCH=dc_pos CORNER=ss_cold
 bench: deps netlists
 	signoff sim signoff/fanmash.toml $(BENCH) --corner $(CORNER)
+
+# long conversion records at the three corners, outside CI
+long-record: deps netlists
+	@mkdir -p build
+	signoff sim signoff/fanmash.toml long_record --corner tt,ss_cold,ff_hot \
+		| tee build/long_record.log
+
+# shortest bench of each block at the crossings of the ranges, then the
+# calibration with its mismatch samples at slow-hot and fast-cold, outside CI
+CROSSINGS = slow_hot,fast_hot_low,fast_cold,slow_rc_low,fast_rc_high
+CROSSING_BENCHES = ota_loop integrator_step level_edge comparator dac bias vco_sweep
+crossings: deps netlists
+	@mkdir -p build
+	signoff sim crossings/fanmash_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 | tee build/crossings.log
+	signoff sim crossings/fanmash_crossings.toml calibration --corner slow_hot,fast_cold \
+		--samples 5 | tee -a build/crossings.log
+
+# VCO core layout, drawn by Magic in batch
+.PHONY: layout
+layout: build/layout/fanmash_vco.gds
+
+# the script reads its device sizes from the schematic's netlist
+build/layout/fanmash_vco.gds: layout/fanmash_vco.tcl build/xschem/fanmash_vco.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/fanmash_vco.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout; see build/layout/magic.log"; exit 1; }
+
+# picture of the layout for the documents
+doc/layout.png: build/layout/fanmash_vco.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build

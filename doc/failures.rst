@@ -217,16 +217,92 @@ Temperature changed inside a session
    deck loaded at 7 C (27 C: 12298). The drift runs load the deck again at each temperature.
 
 Conversion step that does not follow R*C
-   The calibration bench compares each level with the conversion's own step, taken from the
-   state's slope inside DAC periods while the bench alternates the decision. The levels follow
-   1/(R*C) as expected (0.322, 0.379 and 0.462 V at ss_cold, tt and ff_hot), but the step reads
-   0.358, 0.385 and 0.394 V, which cannot be right for a current set by Rdac into C. The
-   measurement is suspect and ``level_step_error_pct`` (-10.0, -1.6 and +17.1%) is not used by
-   any row. At tt, a cycle of hold between the clamp and the drive moved the level by +0.4%,
-   because the DAC's P switch then turns on without waiting for the clamp switch to open. Not
-   resolved yet.
+   The first calibration bench read the conversion's step from the state's slope inside DAC
+   periods, and got 0.358, 0.385 and 0.394 V at ss_cold, tt and ff_hot against levels of 0.322,
+   0.379 and 0.462 V. The slope was read on the ringing of the underdamped loop at the window's
+   ends. The step is replaced by a regression of each fs2 interval's state change on the DAC
+   drive of the last 16 intervals, over a conversion record (``measure.conversion_unit``),
+   which sees the DAC's whole response. On the first design it gave 0.3932 V at tt against a
+   level of 0.3788 V (-3.65%), as the review had found.
+
+Calibration level above the conversion unit
+   With the recompensated OTA the level was 0.3884 V and the unit 0.3874 V at tt (+0.26%, a
+   scratch run on the calibration path at code 63). A level of 16 drive cycles less the level of
+   8 gave 0.3870 V, so the drive itself matched conversion within 0.1% and the level carried an
+   edge charge of its own, +1.4 mV. Without the clamp cycle it was +1.3%. The charge is the one
+   that the DAC's far-end node passes through Rdac while it floats between the reference switch
+   and the clamp, and the DAC entry above gives its fix.
+
+Level B carried part of level A
+   Each trim trial makes level A, resets the integrator and makes level B in one transient. The
+   reset switch discharges C with a time constant of about 12 ns at ss_cold, and a reset of 2
+   CLK cycles left about 2 mV of level A in level B, which read the level 0.35% high (0.3179
+   against 0.3167 V at ss_cold, code 81). The reset before each level now lasts 8 CLK cycles,
+   and the calibration logic must give it at least as long.
+
+Conversion unit against the input level
+   Records at -0.25, 0 and +0.25 FS at ss_cold (code 81, calibration path) gave units of
+   0.31541, 0.31590 and 0.31621 V, so the unit moves by about +-0.13% over that range. A held
+   level made with 16 drive cycles less 8 gave 0.31588 V, the unit at zero input. The
+   calibration bench compares the level with the unit of a record at +0.25 FS. Not resolved.
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
    at -1.875 units, and stopped. The sweep window is 36 CLK cycles, enough for two rising edges
    down to 4.5 MHz.
+
+VCO layout
+----------
+
+Dummy units counted as devices
+   The first trim array tied every node of a dummy unit to VDDA except its mirror gate, which is
+   the row's poly (IINP or IINN). LVS dropped the dummy switches, whose terminals were all on
+   VDDA, but kept one merged mirror device on each row gate with its source and drain on VDDA, so
+   the layout had two PMOS more than the schematic. Every node of a dummy is now tied to the row
+   gate through local interconnect and a poly contact, so both of its devices are shorted on one
+   net and dropped.
+
+Trim unit resized under the layout
+   The schematic's unit went from L 1 um to L 2 um, the diode from 139 to 86 units and the fixed
+   part from 75 to 48 units while the array was drawn, and LVS then read W 69.5 um against 43 um
+   for the diode. The script reads every size and unit count from ``build/xschem/fanmash_vco.spice``,
+   and ``make layout`` redraws when that netlist changes.
+
+Finger width off the grid
+   ``MBD`` (W 10 um) split into three fingers gave 3.333 um, which is not on the 5 nm grid, and
+   Tcl's integer division made it three fingers of 3 um, so LVS read W 9 um. A device is now split
+   into the fewest fingers of at most 4 um whose width falls on the grid (four of 2.5 um here).
+
+Well taps too far apart
+   With a tap ring only around each 170 um wide array, Magic's full rules flagged 696 places of
+   p-diffusion more than 15 um from an n-tap (LU.3). A well tap column now follows every eight
+   array columns, mirrored about the centre, broken where the row gates cross it. The top row's
+   tap then sat 0.05 um from the ring (diff/tap.3), and the ring was moved out by 0.4 um.
+
+Estimated wire loads in the schematic
+   The schematic still holds its 22 ideal wire capacitors (``Cw*``), which ``signoff run`` refuses
+   in LVS, while ``signoff extract`` ignores them. Until the schematic drops them, the VCO
+   configuration compares the layout with ``build/layout/fanmash_vco.spice``, the same netlist
+   without those lines.
+
+Low-threshold devices drawn as standard ones
+   When the replica diode ``MRD`` and ``MX`` became ``pfet_01v8_lvt`` and ``nfet_01v8_lvt``, LVS
+   found one standard device of each kind too many. The script now reads the model from the
+   netlist and paints an lvt gate for such a device. ``MRD`` also grew from 1 um to 2.6 um of
+   diffusion, which put it 0.1 um from its fixed well ring (diff/tap.3, psd.10b). The ring now
+   follows the device.
+
+Sweep stopped by the bench time limit
+   On the extracted netlist a ``vco_sweep`` point took 8 to 10 min of CPU time, and both runs were
+   stopped at signoff's default of 30 minutes after three of the nine points. The bench in
+   ``signoff/vco.toml`` allows 150 minutes.
+
+Ring at half its frequency after extraction
+   The extracted core ran at 9.1 MHz at tt against 19.6 MHz from the schematic, with the same
+   supply current. Each ring node carried 55 to 73 fF of wiring, against the schematic's 2 fF
+   estimate and about 27 fF of MIM load, because its tracks ran out to a spine beyond the array
+   edge, 60 um past the last ring stage, and neighbouring nodes, which switch in opposite
+   directions, were coupled by 10 to 13 fF on tracks 0.3 um apart. The ring nodes' spines now
+   stand beside the ring, 2 um apart, and each ring node's track has a free track beside it. That
+   brings the wiring down to 25 to 40 fF and the coupling of neighbours to 7 to 9 fF, which is
+   still more than the schematic assumes.
