@@ -114,5 +114,8 @@ echo "held_v = $&held_v"
 echo "overshoot_pct = $&overshoot_pct"
 echo "settle_ns = $&settle_ns"
 echo "sum_peak_mv = $&sum_peak_mv"
+
+* analysis time of the whole run, read by benches/cpu_time.py
+rusage time
 .endc
 .end

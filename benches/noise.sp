@@ -130,5 +130,8 @@ echo "input_uvrms = $&input_uvrms"
 echo "input_res_uvrms = $&input_res_uvrms"
 echo "input_ota_uvrms = $&input_ota_uvrms"
 echo "input_switch_uvrms = $&input_switch_uvrms"
+
+* analysis time of the whole run, read by benches/cpu_time.py
+rusage time
 .endc
 .end

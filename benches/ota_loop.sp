@@ -173,5 +173,8 @@ foreach sign 1 -1
   let dc_gain_swing_{$side}_db = gain_swing
   echo "dc_gain_swing_{$side}_db = $&gain_swing"
 end
+
+* analysis time of the whole run, read by benches/cpu_time.py
+rusage time
 .endc
 .end

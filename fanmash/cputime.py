@@ -8,7 +8,11 @@ _FIGURE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def analysis_seconds(log_text):
-    """Sum of ngspice's analysis times in one run's log."""
+    """Sum of ngspice's analysis times in one run's log.
+
+    ngspice's total counts from the last reset of the circuit, so a deck
+    prints it once at its end, or once after each run where it resets.
+    """
     values = [float(value) for value in _ANALYSIS.findall(log_text)]
     if not values:
         raise ValueError("no 'Total analysis time' line in the log")
