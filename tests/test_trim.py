@@ -138,13 +138,15 @@ def test_search_keeps_a_neighbour_of_the_bracket():
 
 
 def test_bracketing_is_short_on_the_design_line():
-    # about 4 to 6 trials where the counts follow r = (75 + code) / 139
+    # about 4 to 6 trials where the counts follow the trim's own r = (48 + code) / 86
+    fixed = trim.FIXED_UNITS
     for gain in (0.7, 0.85, 1.0, 1.2, 1.6):
         calls = []
 
         def measure(code_p, code_n, gain=gain):
             calls.append(1)
-            return round(trim.TARGET * gain * ((75 + code_p) + (75 + code_n)) / 278)
+            return round(trim.TARGET * gain * ((fixed + code_p) + (fixed + code_n))
+                         / (2 * (fixed + 38)))
 
         trim.search(measure)
         print(f"gain {gain}: {len(calls)} trials")
