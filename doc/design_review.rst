@@ -137,3 +137,98 @@ These cases were found by reading the plan, and each was checked against the des
      - The drawn VCO core gets a configuration of kind analog of its own, holding the extracted
        VCO rows, and the whole-modulator benches take the same extracted netlist.
      - Not built yet: the layout is a later part and is listed as pending.
+
+Review of the first transistor design
+-------------------------------------
+
+The first transistor design was run from a clean clone at tt, ss_cold and ff_hot, with the
+calibration bench at the two temperature crossings on five mismatch samples. Each finding below
+was shown on a run, and the fix was checked on the bench that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - The loop-gain deck took the current ratio as -i_r/(1 - i_r). With the +i_r/(1 - i_r) that
+       double injection needs, the integrator loop had 20.9, 12.6 and 18.3 degrees at tt,
+       ss_cold and ff_hot, and the state rang at 35 to 40 MHz after every DAC edge.
+     - serious
+     - The formula lives in one control script that the bench and a two-pole macromodel case
+       both source. The OTA's input pair went from W 180 um, L 3 um to W 90 um, L 1.5 um, its
+       Miller capacitors from 1.7 to 3.6 pF and its nulling resistor from L 4.5 to 3 um.
+     - ``tests/test_loop_gain.py`` (known margin, swapped sign, factor of 2, failed measure);
+       ``ota_phase_margin`` and ``cmfb_phase_margin`` at every corner; the project rows
+       ``integrator_overshoot`` and ``integrator_settle`` on ``integrator_step``; the planted
+       fault ``ota_miller_cap``.
+   * - T2
+     - The conversion unit was 3 to 4% above the calibration level at tt and ff_hot.
+     - serious
+     - The cause was the underdamped loop of T1: with the recompensated OTA the level is within
+       about 0.4% of the unit at tt. The rest is the charge that the DAC's far-end node passes
+       through Rdac while it floats between the reference switch and the clamp.
+     - ``calibration`` prints ``level_error_pct`` against the unit regressed on a conversion
+       record (``tests/test_unit.py``), held to +-0.3% by ``level_to_unit`` and
+       ``level_to_unit_mismatch``; ``level_edge`` separates the edge charge from the drive.
+   * - T3
+     - No transistor row could see a stage-2 gain error: the trimmed-gain row compared counts
+       with the levels that made them, and the DC mean of a differenced term telescopes.
+     - serious
+     - ``gain_error_pct`` of the calibration and DC benches is the stage-2 gain against the
+       conversion unit of a conversion record of the same circuit and sample.
+     - ``vco_gain_trimmed``, ``stage2_gain_dc_pos`` and ``stage2_gain_dc_neg``; the long record
+       (``make long-record``) prints the in-band cancellation with the nominal and best-fit
+       coefficient (``tests/test_cancellation.py``).
+   * - T4
+     - The trim ran out at ss, 125 C, 1.7 V with res and cap high (code 127, -4.6%).
+     - serious
+     - The trim is r = (48 + code)/86 with larger units, which spans 3 to 1 between codes 8 and
+       119 and moves the gain by at most 2.1% a code.
+     - ``trim_headroom`` and ``trim_headroom_mismatch``; ``vco_code`` and the calibration bench at
+       the crossings (``make crossings``).
+   * - T5
+     - The count window opened 50 ns into hold while the state still rang by 1.9% of a unit.
+     - moderate
+     - The window opens 75 ns into hold; the integrator now settles to 0.1% within 37 ns at every
+       corner.
+     - ``integrator_settle``.
+   * - T6
+     - The loop and noise benches loaded the OTA with stand-ins for the DAC, the comparator and the
+       bias.
+     - moderate
+     - Both decks now hold the real DAC, the attenuator and V-to-I, the comparator and
+       ``fanmash_bias``.
+     - ``ota_loop`` and ``noise`` at every corner.
+   * - T7
+     - CI took 91 of the 120 minutes allowed.
+     - serious
+     - The search brackets the code from code 0 upward in about four trials instead of nine, and
+       returns the binary search's code wherever the count rises with the code. Mismatch samples
+       compute only the figures that their rows read. Every bench prints its CPU time.
+     - ``tests/test_trim.py`` (2000 rising curves against the binary search); the CI log.
+   * - T8
+     - A mismatch sample at ss, 125 C, 1.7 V put the ring centres 20% apart, and the slower ring
+       near stopping at 1.875 units.
+     - serious
+     - The trim and diode units are four times larger in gate area, the V-to-I's common current
+       is smaller and the subtraction mirror longer; every frequency measurement holds two
+       periods of the slowest ring it can meet.
+     - ``ring_lowest``; ``vco_code`` with mismatch samples at the crossings.
+   * - T9
+     - At ff, -40 C, 1.9 V the first trial at code 64 put a ring above fs2/2, where the count folds.
+     - serious
+     - Trials start at code 0, the lowest gain, and never run more than about one code above the
+       code needed; a count above fs2/2 stops the bench.
+     - ``tests/test_trim.py`` (first trial and largest trial code); ``ring_highest``.
+   * - T10
+     - Long records showed 18.8 to 26.2 dB of in-band cancellation, against 47 dB for an ideal
+       modulator, because of the gain error and a lag between the stages.
+     - serious
+     - The gain error is T2. The lag and the model that carries it are a later part.
+     - ``make long-record`` prints the cancellation at each corner; the model is listed as
+       pending.
