@@ -31,8 +31,10 @@ build/xschem/%.spice: xschem/%.sch
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: deps netlists
+# the drawn VCO core is judged on DRC, LVS, extraction and its fault only; its row is pending
+signoff: deps netlists layout
 	signoff run signoff/fanmash.toml
+	signoff run layout/vco.toml --only lock,drc,lvs,pex,faults
 
 # one bench at one corner while designing: make bench BENCH=dc_pos CORNER=ss_cold
 bench: deps netlists

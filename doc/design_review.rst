@@ -31,15 +31,16 @@ First review of the plan
        conversion unit at 40 MHz GBW, which the trimmed gain row cannot see.
      - serious
      - Rcal, a copy of Rin, is switched from VCM onto the summing node for the pulse alone.
-     - ``calibration`` bench prints ``level_step_error_pct``, the level against the conversion
-       step measured in the same session. The step reading does not yet follow R*C across the
-       corners and is listed in the design failures, so R2 and R3 are not closed.
+     - ``calibration`` bench prints ``level_error_pct``, the level against the conversion unit
+       regressed on a conversion record of the same circuit, held to +-0.3% by
+       ``level_to_unit`` and ``level_to_unit_mismatch``.
    * - R3
      - On entering hold, the node between the DAC switches and Rdac floats at a reference and
        drains 15 to 25 fC with the level's sign into the summing node (0.8% of a unit).
      - serious
      - The DAC clamps that node to VCM for one CLK cycle on entering hold, then opens.
-     - ``calibration`` bench, same figure; the clamp cycle is part of every level in the search.
+     - ``calibration`` bench, same figure, and ``level_edge``, which separates the edge charge
+       from the drive; the clamp cycle is part of every level in the search.
    * - R4
      - A truncating binary search leaves up to one step, one-sided: -0.86% at the codes that
        ff_hot needs.
@@ -136,7 +137,9 @@ These cases were found by reading the plan, and each was checked against the des
      - moderate
      - The drawn VCO core gets a configuration of kind analog of its own, holding the extracted
        VCO rows, and the whole-modulator benches take the same extracted netlist.
-     - Not built yet: the layout is a later part and is listed as pending.
+     - ``layout/vco.toml`` (kind analog) runs DRC, LVS, extraction and a planted layout fault in
+       CI. Its extracted row and the extracted netlist in the modulator's benches are listed as
+       pending, because the extraction is far slower than the schematic and its rings run slow.
 
 Review of the first transistor design
 -------------------------------------
@@ -169,9 +172,13 @@ was shown on a run, and the fix was checked on the bench that the last column na
    * - T2
      - The conversion unit was 3 to 4% above the calibration level at tt and ff_hot.
      - serious
-     - The cause was the underdamped loop of T1: with the recompensated OTA the level is within
-       about 0.4% of the unit at tt. The rest is the charge that the DAC's far-end node passes
-       through Rdac while it floats between the reference switch and the clamp.
+     - Most of it was the underdamped loop of T1. With the recompensated OTA the level was
+       still 0.26 to 0.42% above the unit at tt, from the charge that the DAC's far-end node
+       passes through Rdac while it floats between the reference switch and the clamp; the DAC
+       now turns off sooner and clamps harder. A 2-cycle reset between the two levels of a trial
+       left 2 mV of level A in level B, and now lasts 8 cycles. The calibration bench reads the
+       level against the unit at -0.01, +0.16 and -0.02% at tt, ss_cold and ff_hot (schematic,
+       commit a5aef29).
      - ``calibration`` prints ``level_error_pct`` against the unit regressed on a conversion
        record (``tests/test_unit.py``), held to +-0.3% by ``level_to_unit`` and
        ``level_to_unit_mismatch``; ``level_edge`` separates the edge charge from the drive.
@@ -188,7 +195,9 @@ was shown on a run, and the fix was checked on the bench that the last column na
      - The trim ran out at ss, 125 C, 1.7 V with res and cap high (code 127, -4.6%).
      - serious
      - The trim is r = (48 + code)/86 with larger units, which spans 3 to 1 between codes 8 and
-       119 and moves the gain by at most 2.1% a code.
+       119 and moves the gain by at most 2.1% a code. The kept codes are 45, 81 + 1/2 and
+       20 + 1/2 at tt, ss_cold and ff_hot, 99 at ss, 125 C, 1.7 V and 11 + 1/2 at ff, -40 C,
+       1.9 V.
      - ``trim_headroom`` and ``trim_headroom_mismatch``; ``vco_code`` and the calibration bench at
        the crossings (``make crossings``).
    * - T5
@@ -216,8 +225,10 @@ was shown on a run, and the fix was checked on the bench that the last column na
        near stopping at 1.875 units.
      - serious
      - The trim and diode units are four times larger in gate area, the V-to-I's common current
-       is smaller and the subtraction mirror longer; every frequency measurement holds two
-       periods of the slowest ring it can meet.
+       is smaller and the subtraction mirror longer, and the centre current now comes from an
+       lvt replica that tracks the ring over temperature and process (19.3 to 22.1 MHz at every
+       corner and crossing). Every count window spans three periods of the slowest ring it can
+       meet, so that two whole periods lie between its first and last edge.
      - ``ring_lowest``; ``vco_code`` with mismatch samples at the crossings.
    * - T9
      - At ff, -40 C, 1.9 V the first trial at code 64 put a ring above fs2/2, where the count folds.
