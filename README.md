@@ -35,64 +35,99 @@ spectrum is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no layout is drawn yet), from the
-whole `signoff run signoff/fanmash.toml` of commit 6aac73c in a clean clone, and names the bench
-that printed it. Mismatch rows draw fixed-seed samples at tt.
+Every figure below comes from the transistor-level schematic, from the whole
+`signoff run signoff/fanmash.toml` of commit af2e4a0 in a clean clone (the `.ci/run` of that
+commit), and names the bench that printed it. Mismatch rows draw fixed-seed samples at tt. The
+VCO core is drawn and passes DRC and LVS, but no bench simulates its extraction yet (see below),
+so every VCO figure is still the schematic's.
 
-| Row (specification's limit) | Bench | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.65 | -0.48 | -0.16 | met |
-| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.11 | -0.03 | -0.11 | met |
-| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.16, -0.16, -0.48 | | | met |
-| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +0.09 | | | met |
-| Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.68 | | | met |
-| Gain error at the selected code (+-0.8%) | `calibration` | +0.08 | -0.02 | +0.24 | met |
-| The same, 5 mismatch samples (+-0.8%) | `calibration` | -0.02 to +0.34 | | | met |
-| Untrimmed gain error at code 64 (reported) | `calibration` | +0.46 | -25.4 | +39.9 | stretch |
-| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.049 | 0.010 | 0.041 | met |
-| OTA phase margin (at least 55 deg) | `ota_loop` | 83.6 | 106.1 | 63.5 | met |
-| CMFB phase margin (at least 45 deg) | `ota_loop` | 76.6 | 83.9 | 69.6 | met |
-| Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 28.4 | 30.0 | 26.6 | met |
-| Start-up after a supply ramp (at most 5 us) | `startup` | 1.40 | 1.53 | 1.33 | met |
-| Gain error across 1.7 to 1.9 V, code kept (+-0.8%, the project's row) | `calibration` | +0.77 | +2.38 | -0.36 | pending |
+| Row (limit) | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.57 | -0.81 | -0.57 |
+| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.11 | -0.11 | -0.27 |
+| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.73, -0.65, -0.57 |  |  |
+| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +0.14 |  |  |
+| Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.65 |  |  |
+| Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | +0.10 | -0.15 | -0.02 |
+| The same, 5 mismatch samples (+-0.8%) | `calibration` | +0.25, -0.09, -0.12, -0.16, -0.06 |  |  |
+| Untrimmed gain error at code 64 (reported) | `calibration` | +20.5 | -13.4 | +64.1 |
+| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.011 | 0.011 | 0.066 |
+| OTA phase margin (at least 55 deg) | `ota_loop` | 76.8 | 61.5 | 65.7 |
+| CMFB phase margin (at least 45 deg) | `ota_loop` | 80.7 | 84.8 | 77.1 |
+| Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 29.3 | 30.9 | 27.6 |
+| Start-up after a supply ramp (at most 5 us) | `startup` | 1.49 | 1.63 | 1.39 |
+| Gain over 1.7 to 1.9 V, code kept (+-0.8%, project) | `calibration` | +0.27 | +0.24 | -0.55 |
+| Level against the conversion unit (+-0.3%, project) | `calibration` | -0.01 | +0.16 | -0.02 |
+| The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.12, -0.03, -0.01, -0.04, -0.03 |  |  |
+| Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | +0.23 | -0.13 | -0.12 |
+| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | +0.23 | -0.13 | -0.11 |
+| Kept code (8 to 119, project) | `calibration` | 45 | 81 | 20 |
+| The same, 5 mismatch samples (8 to 119, project) | `calibration` | 45, 45, 43, 44, 46 |  |  |
+| Slower ring at -1.875 units (at least 4 MHz, project) | `linearity` | 4.83 | 5.44 | 5.80 |
+| Faster ring at +1.875 units (at most 36 MHz, project) | `linearity` | 33.0 | 33.6 | 34.1 |
+| State overshoot after the drive (at most 10%, project) | `integrator_step` | 8.2 | 7.3 | 8.2 |
+| Settling to 0.1% after the drive (at most 60 ns, project) | `integrator_step` | 29.0 | 36.7 | 25.5 |
 
-Other figures of the same run: each ring alone deviates 1.5, 1.1 and 1.9% of span from a straight
-line at tt, ss_cold and ff_hot (the difference that the recombination reads deviates 0.05% or
-less), the rings run from 4.4 to 34.8 MHz across +-1.875 units at the selected code, the selected
-codes are 63 + 1/2, 112 and 24 + 1/2, and the calibrated gain drifts -0.06%/K at tt (-0.058 at
-ss_cold, -0.098 at ff_hot), which leaves a temperature window of 11.7 K either side of the
-calibration temperature at tt after the residual. The longest bench run, `dc_pos` on its third mismatch
-sample, took 2285 s of CPU time; a whole-core DC or sine run takes 2000 to 2285 s, a calibration
-run about 1040 s and a linearity run about 1030 s. The whole CI run took 91 minutes on 8 cores,
-against an aim of 30 minutes.
+Other figures of the same run: the kept codes are 45, 81 + 1/2 and 20 + 1/2 at tt, ss_cold and
+ff_hot, and the calibrated gain drifts by -0.076, -0.036 and -0.119%/K, which leaves a
+temperature window of 8.8, 17.5 and 6.2 K either side of the calibration temperature after the
+residual. The conversion unit is 0.3872, 0.3162 and 0.4762 V. The crossings of the ranges, with
+the calibration on five mismatch samples at slow and hot and at fast and cold, are in
+`doc/crossings.rst`.
 
-The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the calibration logic and
-its flow, the drawn VCO and the four planted faults are not built yet. They stand in
-`signoff/pending` with their reasons, together with the supply row above.
+That CI run took 116 minutes of wall time on 8 cores, against an aim of 30 minutes and the
+75-minute bound set for this work, and 41237 s of bench CPU time; for its first 50 minutes the
+machine also ran the crossings and the long record, so a run alone should take less. The
+longest bench run was `dc_pos` at ss_cold, 2743 s of CPU time; a whole-core DC or sine run takes
+2189 to 2743 s, a calibration run 806 to 1706 s, a linearity run 1482 to 1629 s and a start-up
+run 918 to 1027 s. CI prints the CPU time of every bench run and its own wall time.
+
+The drawn VCO core (`layout/fanmash_vco.tcl`) is DRC clean in the kit's KLayout deck and
+Magic's full rules and matches its schematic in LVS; CI checks that and a planted layout fault
+with `signoff run layout/vco.toml --only lock,drc,lvs,pex,faults`. Its extraction is not yet
+simulated in any bench, and the drawn row `vco_linearity_drawn` is not run: the extracted rings
+run at about 2/3 of the schematic's frequency because of the ring nodes' wiring, and the
+extracted netlist (2851 MOS, 976 of them shorted dummies) simulates 50 to 100 times slower than
+the schematic. The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the
+calibration logic and its flow, the datasheet and the remaining planted faults are not built
+yet. All of these stand in `signoff/pending` with their reasons.
 
 ## Benches
 
 | Bench | Circuit | What it prints |
 |---|---|---|
-| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak differential state over the nominal 0.4 V unit, not the corner's own unit), `density` (y2P - y2N) |
+| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N) |
 | `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs` |
-| `calibration` | feedback and ring path | trim search: `gain_error_pct` at the kept code, `untrimmed_error_pct` at code 64, `level_step_error_pct`, drift 20 K either side, `gain_error_supply_pct` over 1.7 to 1.9 V |
+| `calibration` | feedback and ring path | trim search, then a conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side |
 | `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz` |
 | `startup` | whole core | supplies and references ramp from zero in 1 us: `settle_us` until the integrator common mode is within 20 mV of VCM and both rings run |
-| `ota_loop` | integrator | differential and CMFB loop phase margins with the integrator loads |
-| `noise` | integrator | input-referred noise to 156.25 kHz at 125 C, with the resistor and OTA parts; an estimate from `.noise`, because ngspice has no periodic noise analysis |
+| `ota_loop` | integrator with its DAC, attenuator and V-to-I, comparator and bias | differential and CMFB loop phase margins by double injection |
+| `noise` | the same | input-referred noise to 156.25 kHz at 125 C, with the resistor and OTA parts; an estimate from `.noise`, because ngspice has no periodic noise analysis |
+| `integrator_step` | feedback path with its loads | one calibration level: `overshoot_pct` and `settle_ns` after the drive ends, `sum_peak_mv` |
+| `long_record` | whole core, outside CI | 261 fs1 cycles at +0.4 FS: in-band cancellation of stage 1's error with the nominal and the best-fit coefficient |
 
-The trim search runs the calibration's own sequence: seven trial bits from the MSB down, then the
-nearest of c, c + 1/2 (ring N one code higher) and c + 1. Each trial resets the integrator, drives
-the DAC up (level A) or down (level B) for exactly one fs1 period with Rcal closed, clamps the DAC
-for one CLK cycle and holds. The counts are taken from the ring edges in a 18-cycle window after
-the hold has settled and scaled to the 16384-cycle count window, because a full window of
-transistor simulation would take hours. The whole-core benches run the search and the conversion
-in one ngspice session on one netlist, so a mismatch sample is calibrated and measured on the same
-devices.
+The trim search runs the calibration's own sequence on counted level differences. Each trial
+resets the integrator for 8 CLK cycles, drives the DAC up (level A) or down (level B) for
+exactly one fs1 period with Rcal closed, clamps the DAC for one CLK cycle and holds. The counts
+are taken from the ring edges in a 26-cycle window that opens 75 ns into hold, and are scaled to
+the 16384-cycle count window, because a full window of transistor simulation would take hours.
+The first trial is at code 0, the lowest gain, so that no trial runs a ring faster than the
+target needs. Each further trial is predicted from the counts so far, strictly inside the
+bracket that they leave, until codes c and c + 1 bracket the target. That returns the binary
+search's own code wherever the count rises with the code (`tests/test_trim.py` checks it on
+2000 rising curves), in about four trials instead of nine. The nearest of c, c + 1/2 (ring N
+one code higher) and c + 1 is kept. A ring above fs2/2, or one with fewer than two whole periods
+in its window, stops the bench.
 
-`ota_start`, `vco_sweep`, `vco_supply`, `comparator`, `dac` and `bias` are block benches for
-design work; no row reads them. `vco_sweep` and `vco_supply` take the trim code as a parameter.
+Every gain figure is referred to the conversion unit, the state change per fs1 period of full
+DAC drive in conversion. It is found by regressing the state change of each fs2 interval of a
+conversion record on the DAC drive of that interval and the 15 before it
+(`fanmash/measure.py`). The whole-core benches run the search and the conversion in one ngspice
+session on one netlist, so a mismatch sample is calibrated and measured on the same devices. On
+a mismatch sample a bench computes only the figures that a row with samples reads.
+
+`ota_start`, `level_edge`, `vco_sweep`, `vco_supply`, `vco_code`, `comparator`, `dac` and `bias`
+are block benches for design work; no row reads them.
 
 ## Using it
 
@@ -101,7 +136,7 @@ You need `signoff`, ngspice 45 with its shared library, xschem and the SKY130 ki
 `requirements.txt`. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failure is on the pending list, `signoff/pending`, which gives a reason for each row.
 
-Build the netlists and run the whole sign-off (the main job):
+Build the netlists and the layout and run the whole sign-off (the main job):
 
     make signoff
 
@@ -113,14 +148,21 @@ While designing, run one bench at one corner:
 
     make bench BENCH=dc_pos CORNER=ss_cold
 
+Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the
+ranges and the calibration with its mismatch samples at slow and hot and at fast and cold
+(results in `doc/crossings.rst`), and `make long-record` runs the long conversion records.
+`make layout` draws the VCO core, and `make doc/layout.png` plots it.
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: OTA, switch, comparator, DAC, V-to-I, VCO, bias |
+| `layout/` | the VCO core's Magic script, its plot script and its configuration of kind analog |
 | `spice/` | integrator, stage 1, stage 2 and core, hand-written above the leaf cells |
 | `benches/` | ngspice decks and the whole-core benches (`modulator.py`) |
 | `fanmash/` | recombination, decimator, trim search, waveform measurements |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures |
-| `tests/` | tests of the measurement code |
+| `crossings/` | the configuration that adds the crossings of the ranges as corners |
+| `doc/` | design review, design failures, crossings, layout plot |
+| `tests/` | tests of the measurement code, the loop-gain case and the planted faults |
