@@ -16,6 +16,9 @@ from fanmash.ngspice import Session, progress, signoff_environment   # noqa: E40
 # A 1 ns step limit left +-1.5% of numerical error on single ring periods;
 # 200 ps leaves about 0.05%, which the count window averages further.
 MAX_STEP = "200p"
+# Conversion and start-up read bits and settling, not ring periods, and the
+# circuit's own edges set most of their steps anyway.
+COARSE_STEP = "500p"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_PERIOD = 12.5e-9
 FIRST_EDGE = 5e-9
@@ -205,12 +208,12 @@ class Core:
             else:
                 self.session.command(f"alter {name} dc = {VCM + sign * half}")
 
-    def transient(self, stop, saves):
+    def transient(self, stop, saves, max_step=None):
         """Run and return the saved nodes under their short names."""
         nodes = [self.probes.get(name, name) for name in saves]
         self.session.command("destroy all")
         self.session.command("save " + " ".join(nodes))
-        self.session.command(f"tran 20p {stop:.6g} 0 {MAX_STEP}")
+        self.session.command(f"tran 20p {stop:.6g} 0 {max_step or MAX_STEP}")
         self.runs += 1
         data = {name: self.session.vector(node) for name, node in zip(saves, nodes)}
         data["time"] = self.session.vector("time")
@@ -290,8 +293,9 @@ def _calibration_transient(core, code_p, code_n, window):
             counts[level + ring] = measure.counts_in_window(f)
         inside = (data["time"] >= first) & (data["time"] <= last)
         states[level] = float(np.mean(data["outp"][inside] - data["outn"][inside]))
-    difference = (counts["ap"] - counts["an"]) - (counts["bp"] - counts["bn"])
-    return difference, states
+    # each ring's part of C_A - C_B
+    parts = (counts["ap"] - counts["bp"], counts["bn"] - counts["an"])
+    return sum(parts), states, parts
 
 
 SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
@@ -344,11 +348,21 @@ def linearity_figures(points, level_unit):
 
 
 def search(core):
+    """Kept trim, split and count, with the held levels of the last trial.
+
+    The levels do not depend on the trim, which acts on stage 2 alone.
+    """
+    held = {}
+
     def measure_codes(code_p, code_n):
-        difference, _ = calibration_run(core, code_p, code_n)
-        progress(f"  codes {code_p}/{code_n}: C_A - C_B = {difference}")
-        return difference
-    return trim.search(measure_codes)
+        difference, states, parts = calibration_run(core, code_p, code_n)
+        progress(f"  codes {code_p}/{code_n}: C_A - C_B = {difference} ({parts[0]} + "
+                 f"{parts[1]}), levels {states['a']:+.5f} and {states['b']:+.5f} V")
+        held.update(states)
+        return parts
+
+    code, split, difference = trim.search(measure_codes)
+    return code, split, difference, held
 
 
 def conversion_run(core, differential, frequency, fs1_cycles):
@@ -361,7 +375,8 @@ def conversion_run(core, differential, frequency, fs1_cycles):
     core.set_controls(events)
     core.set_input(differential, frequency)
     stop = edge(first + intervals + 1) + 1e-9
-    data = core.transient(stop, ["y1", "y2p", "y2n", "outp", "outn", "i(vdda)", "i(vddd)"])
+    data = core.transient(stop, ["y1", "y2p", "y2n", "outp", "outn", "i(vdda)", "i(vddd)"],
+                          COARSE_STEP)
 
     # y1 and the XOR bits describe the interval that ends at the sampling edge
     ends = edge(np.arange(first + 1, first + intervals + 1))
@@ -429,13 +444,12 @@ def unit_figures(states, drive, level_unit, difference):
                                                             trim.TARGET)}
 
 
-def calibration_figures(core, code, split, difference, sampled):
+def calibration_figures(core, code, split, difference, states, sampled):
     """Gain against the conversion unit, spread, supply and temperature drift.
 
     A mismatch sample computes only what its rows read: the gain, the level
     against the unit and the kept code.
     """
-    _, states = calibration_run(core, code, code + split)
     level_unit = (states["a"] - states["b"]) / 2
     progress("conversion record")
     figures = unit_figures(*conversion_record(core), level_unit, difference)
@@ -444,7 +458,7 @@ def calibration_figures(core, code, split, difference, sampled):
         return figures
 
     progress("mid code, untrimmed")
-    untrimmed, _ = calibration_run(core, 64, 64, UNTRIMMED_WINDOW_EDGES)
+    untrimmed, _, _ = calibration_run(core, 64, 64, UNTRIMMED_WINDOW_EDGES)
     figures["untrimmed_error_pct"] = 100.0 * (untrimmed / trim.TARGET - 1)
 
     # same code across the supply range, no recalibration
@@ -454,7 +468,7 @@ def calibration_figures(core, code, split, difference, sampled):
         if abs(supply - nominal) < 1e-6:
             continue
         core.set_supply(supply)
-        moved, _ = calibration_run(core, code, code + split)
+        moved, _, _ = calibration_run(core, code, code + split)
         error = 100.0 * (moved / trim.TARGET - 1)
         progress(f"at {supply:g} V: C_A - C_B = {moved}, gain error {error:+.3f} %")
         worst = max(worst, error, key=abs)
@@ -465,7 +479,7 @@ def calibration_figures(core, code, split, difference, sampled):
     # because a temperature changed inside one session gave a false -21% at -20 K
     for name, shift in (("drift_hot_pct", 20), ("drift_cold_pct", -20)):
         moved_core = core.at_temperature(core.temperature + shift)
-        moved, _ = calibration_run(moved_core, code, code + split)
+        moved, _, _ = calibration_run(moved_core, code, code + split)
         figures[name] = 100.0 * (moved / difference - 1)
         progress(f"at {moved_core.temperature:g} C: C_A - C_B = {moved}")
         core.runs += moved_core.runs
@@ -484,7 +498,9 @@ RAMP = 1e-6
 LONG_PERIODS = 261
 
 
-def startup_run(core, stop=6e-6):
+# The record ends just past the 5 us limit; a core that has not settled by
+# its end raises, so a late settling can never read as a pass.
+def startup_run(core, stop=5.5e-6):
     """Supplies ramp from zero, then the core is released into conversion."""
     # the reference buffer ramps with the supply
     ramps = (("vdda", core.vdd), ("vddd", core.vddd), ("vbias", core.vdd),
@@ -498,7 +514,7 @@ def startup_run(core, stop=6e-6):
                        "mode_conv": [(release + 100e-9, 1)], "in_en": [(release + 100e-9, 1)]})
     core.set_trim(64, 64)
     core.set_input(0.0)
-    data = core.transient(stop, ["outp", "outn", "vcm", "rp", "rn"])
+    data = core.transient(stop, ["outp", "outn", "vcm", "rp", "rn"], COARSE_STEP)
 
     common = (data["outp"] + data["outn"]) / 2 - data["vcm"]
     settled = measure.settle_time(data["time"], common, 0.0, 0.02)
@@ -537,12 +553,11 @@ def main():
         return
 
     progress("trim search")
-    code, split, difference = search(core)
+    code, split, difference, states = search(core)
     core.set_trim(code, code + split)
     progress(f"kept code {code} split {split}, C_A - C_B = {difference}")
 
     if args.bench == "linearity":
-        _, states = calibration_run(core, code, code + split)
         figures = {"trim_code": code, "trim_split": split}
         figures.update(linearity_figures(linearity_sweep(core, code, split),
                                          (states["a"] - states["b"]) / 2))
@@ -551,7 +566,7 @@ def main():
 
     if args.bench == "calibration":
         figures = {"trim_code": code, "trim_split": split}
-        figures.update(calibration_figures(core, code, split, difference, sampled))
+        figures.update(calibration_figures(core, code, split, difference, states, sampled))
         report(figures, core, started)
         return
 
@@ -559,7 +574,7 @@ def main():
     frequency = 10e6 / 64 if args.bench == "sine" else 0.0
     periods = LONG_PERIODS if args.bench == "long_record" else 67
     progress(f"conversion at {level_fs:+.2f} FS for {periods} fs1 cycles")
-    y1, y2p, y2n, idd, swing, states, drive = conversion_run(
+    y1, y2p, y2n, idd, swing, record, drive = conversion_run(
         core, level_fs * FULL_SCALE_V, frequency, periods)
     decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n))
 
@@ -567,8 +582,7 @@ def main():
                "count_error_pct": 100.0 * (difference / trim.TARGET - 1)}
 
     # stage-2 gain referred to this run's own conversion unit
-    _, levels = calibration_run(core, code, code + split)
-    figures.update(unit_figures(states, drive, (levels["a"] - levels["b"]) / 2, difference))
+    figures.update(unit_figures(record, drive, (states["a"] - states["b"]) / 2, difference))
 
     if args.bench == "long_record":
         nominal, best, ratio = dsp.cancellation(y1, y2p, y2n, level_fs)

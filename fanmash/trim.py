@@ -8,11 +8,14 @@ FIXED_UNITS = 48        # r = (48 + code) / 86; used only to predict the first b
 
 
 def search(measure, bits=BITS, target=TARGET, fixed=FIXED_UNITS):
-    """Run the calibration sequence on counted level differences.
+    """Run the calibration sequence on counted level differences, ring by ring.
 
-    measure(code_p, code_n) returns C_A - C_B with ring P at code_p and
-    ring N at code_n. Returns (trim, split, difference) for the kept
-    setting, where ring N runs at trim + split.
+    measure(code_p, code_n) runs one trial with ring P at code_p and ring N
+    at code_n and returns each ring's part of C_A - C_B: (A_P - B_P, B_N - A_N).
+    Each ring's part depends on its own code alone, so a setting whose two
+    parts were counted in different trials needs no trial of its own.
+    Returns (trim, split, difference) for the kept setting, where ring N runs
+    at trim + split.
 
     The code kept before the split is the largest c with C(c) <= target
     (0 when none is), which is what the binary search from the MSB down
@@ -20,28 +23,46 @@ def search(measure, bits=BITS, target=TARGET, fixed=FIXED_UNITS):
     lowest gain, so no trial runs a ring faster than the target needs by
     more than the prediction's error.
     """
-    seen = {}
+    top = (1 << bits) - 1
+    ring_p = {}
+    ring_n = {}
 
-    def difference(code_p, code_n):
-        key = (code_p, code_n)
-        if key not in seen:
-            value = measure(code_p, code_n)
+    def run(code_p, code_n):
+        parts = measure(code_p, code_n)
+        if parts is None or len(parts) != 2:
+            raise ValueError(f"no count at codes {(code_p, code_n)}")
+        for value in parts:
             if value is None or value != value:
-                raise ValueError(f"no count at codes {key}")
-            seen[key] = value
-        return seen[key]
+                raise ValueError(f"no count at codes {(code_p, code_n)}")
+        ring_p.setdefault(code_p, parts[0])
+        ring_n.setdefault(code_n, parts[1])
 
-    code = bracket(lambda c: difference(c, c), bits, target, fixed)
+    def count(code):
+        if code not in ring_p or code not in ring_n:
+            known = [c for c in (code - 1, code + 1) if c in ring_p and c in ring_n]
+            # the first trial only predicts, so it runs both rings at code 0
+            if not ring_p or known or code == top or (code in ring_p) != (code in ring_n):
+                run(code, code)
+            else:
+                # cross the rings over c and c + 1, which also counts the half step
+                run(code, code + 1)
+                run(code + 1, code)
+        return ring_p[code] + ring_n[code]
+
+    code = bracket(count, bits, target, fixed)
 
     # nearest of c, c + 1/2 and c + 1
-    top = (1 << bits) - 1
     candidates = [(code, 0)]
     if code < top:
+        count(code + 1)
         candidates += [(code, 1), (code + 1, 0)]
-    best = min(candidates,
-               key=lambda c: (abs(difference(c[0], c[0] + c[1]) - target), c[0] + c[1] / 2))
-    trim, split = best
-    return trim, split, difference(trim, trim + split)
+
+    def difference(setting):
+        trim, split = setting
+        return ring_p[trim] + ring_n[trim + split]
+
+    best = min(candidates, key=lambda c: (abs(difference(c) - target), c[0] + c[1] / 2))
+    return best[0], best[1], difference(best)
 
 
 def bracket(count, bits=BITS, target=TARGET, fixed=FIXED_UNITS):

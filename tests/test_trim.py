@@ -6,12 +6,13 @@ import pytest
 from fanmash import trim
 
 
-def linear_counts(gain_at_mid, split_weight=0.5):
-    """Level difference proportional to r = (75 + code) / 139 on each ring."""
+def linear_counts(gain_at_mid):
+    """Each ring's part proportional to r = (75 + code) / 139."""
     def measure(code_p, code_n):
         r_p = (75 + code_p) / 139
         r_n = (75 + code_n) / 139
-        return round(trim.TARGET * gain_at_mid * (r_p + r_n) / 2)
+        return (round(trim.TARGET * gain_at_mid * r_p / 2),
+                round(trim.TARGET * gain_at_mid * r_n / 2))
     return measure
 
 
@@ -40,16 +41,26 @@ def test_fractions_of_a_step(fraction):
 
 
 def test_nearest_picks_both_orders():
-    # c + 1 nearer than c, then c nearer than c + 1
-    above = {(5, 5): 12200, (5, 6): 12250, (6, 6): 12290}
-    below = {(5, 5): 12287, (5, 6): 12320, (6, 6): 12400}
-    for table, expected in ((above, (6, 0)), (below, (5, 0))):
-        def measure(p, n, table=table):
-            if (p, n) in table:
-                return table[(p, n)]
-            return 0 if p < 5 else 20000
+    # ring parts at codes 5 and 6: c + 1 nearer than c, then c nearer than c + 1
+    above = ({5: 6100, 6: 6145}, {5: 6100, 6: 6145})
+    below = ({5: 6143, 6: 6200}, {5: 6144, 6: 6200})
+    for (ring_p, ring_n), expected in ((above, (6, 0)), (below, (5, 0))):
+        def measure(p, n, ring_p=ring_p, ring_n=ring_n):
+            return (ring_p.get(p, 0 if p < 5 else 10000), ring_n.get(n, 0 if n < 5 else 10000))
         code, split, _ = trim.search(measure)
         assert (code, split) == expected
+
+
+def test_half_step_from_crossed_trials():
+    # ring P at 5 and ring N at 6 lands nearest the target
+    ring_p = {5: 6120, 6: 6170}
+    ring_n = {5: 6120, 6: 6170}
+
+    def measure(p, n):
+        return (ring_p.get(p, 0 if p < 5 else 10000), ring_n.get(n, 0 if n < 5 else 10000))
+
+    code, split, difference = trim.search(measure)
+    assert (code, split, difference) == (5, 1, 12290)
 
 
 def test_monotonic_direction():
@@ -60,7 +71,7 @@ def test_monotonic_direction():
 
 
 def test_top_code_has_no_split():
-    code, split, _ = trim.search(lambda p, n: 0)
+    code, split, _ = trim.search(lambda p, n: (0, 0))
     assert (code, split) == (127, 0)
 
 
@@ -68,7 +79,9 @@ def test_missing_count_fails():
     with pytest.raises(ValueError):
         trim.search(lambda p, n: None)
     with pytest.raises(ValueError):
-        trim.search(lambda p, n: float("nan"))
+        trim.search(lambda p, n: (float("nan"), 100))
+    with pytest.raises(ValueError):
+        trim.search(lambda p, n: (100,))
 
 
 def binary_code(count, bits=trim.BITS, target=trim.TARGET):
@@ -130,27 +143,27 @@ def test_bracketing_returns_binary_code():
 def test_search_keeps_a_neighbour_of_the_bracket():
     for curve in monotone_curves(200, seed=7):
         def measure(code_p, code_n, curve=curve):
-            return (curve[code_p] + curve[min(code_n, 127)]) // 2
+            return curve[code_p] / 2, curve[code_n] / 2
 
         code, split, _ = trim.search(measure)
         base = binary_code(lambda c, curve=curve: curve[c])
         assert (code, split) in ((base, 0), (base, 1), (base + 1, 0))
 
 
-def test_bracketing_is_short_on_the_design_line():
-    # about 4 to 6 trials where the counts follow the trim's own r = (48 + code) / 86
+def test_search_is_short_on_the_design_line():
+    # three or four trials where the counts follow the trim's own r = (48 + code) / 86
     fixed = trim.FIXED_UNITS
     for gain in (0.7, 0.85, 1.0, 1.2, 1.6):
         calls = []
 
         def measure(code_p, code_n, gain=gain):
             calls.append(1)
-            return round(trim.TARGET * gain * ((fixed + code_p) + (fixed + code_n))
-                         / (2 * (fixed + 38)))
+            scale = trim.TARGET * gain / (2 * (fixed + 38))
+            return round(scale * (fixed + code_p)), round(scale * (fixed + code_n))
 
         trim.search(measure)
         print(f"gain {gain}: {len(calls)} trials")
-        assert len(calls) <= 6
+        assert len(calls) <= 4
 
 
 def test_first_trial_is_lowest_gain():
@@ -158,7 +171,7 @@ def test_first_trial_is_lowest_gain():
 
     def measure(code_p, code_n):
         calls.append((code_p, code_n))
-        return 100 * (75 + code_p)
+        return 50 * (75 + code_p), 50 * (75 + code_n)
 
     code, _, _ = trim.search(measure)
     assert calls[0] == (0, 0)
