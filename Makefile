@@ -31,10 +31,9 @@ build/xschem/%.spice: xschem/%.sch
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-# the drawn VCO core is judged on DRC, LVS, extraction and its fault only; its row is pending
 signoff: deps netlists layout
 	signoff run signoff/fanmash.toml
-	signoff run layout/vco.toml --only lock,drc,lvs,pex,faults
+	signoff run signoff/vco.toml
 
 # one bench at one corner while designing: make bench BENCH=dc_pos CORNER=ss_cold
 bench: deps netlists
@@ -59,7 +58,7 @@ crossings: deps netlists
 
 # VCO core layout, drawn by Magic in batch
 .PHONY: layout
-layout: build/layout/fanmash_vco.gds
+layout: build/layout/fanmash_vco.gds build/layout/fanmash_vco_merged.spice
 
 # the script reads its device sizes from the schematic's netlist
 build/layout/fanmash_vco.gds: layout/fanmash_vco.tcl build/xschem/fanmash_vco.spice
@@ -67,6 +66,12 @@ build/layout/fanmash_vco.gds: layout/fanmash_vco.tcl build/xschem/fanmash_vco.sp
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/fanmash_vco.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout; see build/layout/magic.log"; exit 1; }
+
+# extracted netlist with parallel devices merged, for simulation
+build/layout/fanmash_vco_merged.spice: build/layout/fanmash_vco.gds layout/extract.tcl layout/merged.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/extract.tcl > build/layout/extract.log 2>&1 < /dev/null
+	$(PYTHON) layout/merged.py build/layout/fanmash_vco_magic.spice build/xschem/fanmash_vco.spice $@
 
 # picture of the layout for the documents
 doc/layout.png: build/layout/fanmash_vco.gds layout/plot.py

@@ -89,6 +89,8 @@ foreach k 4 3 5 2 6 1 7 0 8
   set done = 0
   while $done = 0
     tran 0.2n $&tstop
+    * analysis time of this point, summed by benches/cpu_time.py
+    rusage time
     let tp1 = 0
     let tp2 = 0
     let tn1 = 0
@@ -197,6 +199,5 @@ echo "stopped_points = $stopped"
 if $stopped > 0
   echo "ERROR: a ring stopped at $stopped sweep points"
 end
-rusage time
 .endc
 .end

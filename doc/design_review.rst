@@ -137,9 +137,9 @@ These cases were found by reading the plan, and each was checked against the des
      - moderate
      - The drawn VCO core gets a configuration of kind analog of its own, holding the extracted
        VCO rows, and the whole-modulator benches take the same extracted netlist.
-     - ``layout/vco.toml`` (kind analog) runs DRC, LVS, extraction and a planted layout fault in
-       CI. Its extracted row and the extracted netlist in the modulator's benches are listed as
-       pending, because the extraction is far slower than the schematic and its rings run slow.
+     - ``signoff/vco.toml`` (kind analog) runs DRC, LVS, extraction, the drawn row and a planted
+       layout fault in CI, and every modulator bench that holds the VCO simulates its merged
+       extraction. The drawn row is listed as pending, because its bench's V-to-I has no layout.
 
 Review of the first transistor design
 -------------------------------------

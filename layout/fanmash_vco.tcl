@@ -87,9 +87,9 @@ proc track {chan side net} {
         } else {
             set track_y($key) [expr {$chan_top($chan) - 0.6 - $n * $pitch}]
         }
-        # leave a free track after each ring node, because neighbouring nodes switch in
-        # opposite directions and their coupling counts twice
-        if {[regexp {^[PN][1-5]$} $net]} { incr used($chan,$side) }
+        # leave a free track after each restorer net, because QA and QB switch in opposite
+        # directions and slowed ring N's restorer at ss_cold
+        if {[regexp {^(QA|QB|R|DX)[PN]$} $net]} { incr used($chan,$side) }
     }
     return $track_y($key)
 }
@@ -105,8 +105,10 @@ proc extend {key x} {
 }
 
 # Drop a metal2 stub from a via1 at (x, y) to the net's track in the channel.
+# Ring nodes never go to a channel, because they are wired inside the ring.
 proc stub {net x y chan} {
     global chan_bot chan_top
+    if {$chan eq "" || [regexp {^[PN][1-5]$} $net]} return
     set ax [tx $x]
     set ay [ty $y]
     set side [expr {$ay < $chan_bot($chan) ? "low" : "high"}]
@@ -115,16 +117,6 @@ proc stub {net x y chan} {
     abox via1 [expr {$ax - 0.13}] [expr {$ay - 0.13}] [expr {$ax + 0.13}] [expr {$ay + 0.13}]
     abox m2 [expr {$ax - 0.16}] [expr {min($ay, $yt) - 0.19}] [expr {$ax + 0.16}] [expr {max($ay, $yt) + 0.19}]
     abox via2 [expr {$ax - 0.14}] [expr {$yt - 0.14}] [expr {$ax + 0.14}] [expr {$yt + 0.14}]
-}
-
-# Drop a metal4 strap from a MIM top plate to the net's track above it.
-proc strap {net x y chan} {
-    set ax [tx $x]
-    set ay [ty $y]
-    set yt [track $chan low $net]
-    extend $chan,low,$net $ax
-    abox m4 [expr {$ax - 0.3}] $ay [expr {$ax + 0.3}] [expr {$yt + 0.2}]
-    abox via3 [expr {$ax - 0.16}] [expr {$yt - 0.16}] [expr {$ax + 0.16}] [expr {$yt + 0.16}]
 }
 
 # Draw a MOS transistor
@@ -174,13 +166,29 @@ proc mos {type x y w l nf drain gate source up down {lvt 0}} {
     return [expr {$x + $width}]
 }
 
-# Draw a schematic device, split into fingers of at most 4 um, m copies in a row
-proc dev {type name x y drain gate source up down} {
+# Split a device into the fewest fingers of at most 4 um on the grid
+# A mirror output takes its diode's finger width instead, because fingers of 2.5 um and 3.9 um
+# fall in different model bins, which slowed the extracted rings by about 11%.
+array set diode {MI0P MBD MI0N MBD}
+
+proc fingers {name} {
+    global diode
     set width [expr {double([w $name])}]
-    set parts [expr {int(ceil($width / 4.0 - 1e-9))}]
+    if {[info exists diode($name)]} {
+        set parts [expr {max(1, int(round($width / [finger $diode($name)])))}]
+    } else {
+        set parts [expr {int(ceil($width / 4.0 - 1e-9))}]
+    }
     while {abs($width / $parts * 200 - round($width / $parts * 200)) > 1e-6} { incr parts }
-    set finger [expr {$width / $parts}]
-    return [mos $type $x $y $finger [l $name] [expr {$parts * [m $name]}] $drain $gate $source $up $down [lvt $name]]
+    return $parts
+}
+
+proc finger {name} { expr {[w $name] / [fingers $name]} }
+
+# Draw a schematic device, m copies in a row
+proc dev {type name x y drain gate source up down} {
+    set parts [fingers $name]
+    return [mos $type $x $y [finger $name] [l $name] [expr {$parts * [m $name]}] $drain $gate $source $up $down [lvt $name]]
 }
 
 # Draw a tap ring
@@ -211,14 +219,6 @@ proc ring {type x1 y1 x2 y2 net tiex tiey chan} {
     rect mcon [expr {$tiex - 0.085}] $ly [expr {$tiex + 0.085}] [expr {$ly + 0.17}]
     rect m1 [expr {$tiex - 0.16}] [expr {$ly - 0.08}] [expr {$tiex + 0.16}] [expr {$ly + 0.25}]
     stub $net $tiex [expr {$ly + 0.085}] $chan
-}
-
-# Draw a MIM capacitor on the caller's bottom plate
-proc mim {x y size net chan} {
-    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
-    rect mimcc [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $size - 0.3}] [expr {$y + $size - 0.3}]
-    rect m4 $x $y [expr {$x + $size}] [expr {$y + $size}]
-    strap $net [expr {$x + $size / 2.0}] [expr {$y + $size}] $chan
 }
 
 # Draw one trim array unit
@@ -399,11 +399,101 @@ proc trim_array {gate drain_p drain_n prefix bus far} {
     }
 }
 
-# Draw one ring with its level restorer, tail and trim inverters
+# Draw one ring with its load capacitors and level restorer inputs
+# Each stage is a PMOS over an NMOS with their drains on one bar, which runs on to the next
+# stage's gates and up through a via stack to its load capacitor over the PMOS. Node 1 comes
+# back on metal3 and node 2 goes on metal2 under the first stage to its restorer device, so no
+# two neighbouring nodes run side by side.
+proc oscillator {s} {
+    global row_y flipx dx
+    set cap [w C${s}0]
+    set pitch [expr {max(4.6, $cap + 0.9)}]
+    set wn [finger RN${s}0]
+    set wp [finger RP${s}0]
+    set wl [finger LNB$s]
+    set yn [expr {$row_y(R2) + 1.6}]
+    set ym [expr {$yn + $wn + 0.86}]
+    set yp [expr {$yn + $wn + 1.72}]
+    set xl 15.0
+    set x0 [expr {$xl + 2.6}]
+    set xa [expr {$x0 + 5 * $pitch}]
+
+    # place the stages, each driving the gates to its right
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        set g $s[expr {$k + 1}]
+        set d $s[expr {($k + 1) % 5 + 1}]
+        dev n RN$s$k $x $yn $d $g VSS "" C2
+        with $flipx 1 $dx [expr {$yp + $wp}] { dev p RP$s$k $x 0.0 $d $g VR$s "" C1 }
+        rect m1 [expr {$x - 0.56}] [expr {$yn + $wn + 0.15}] [expr {$x - 0.27}] [expr {$yp - 0.15}]
+        rect m1 [expr {$x + 0.735}] [expr {$ym - 0.16}] [expr {$x + $pitch - 0.27}] [expr {$ym + 0.16}]
+        set ::where($d) [list m1 [tx [expr {$x + 2.0}]] [ty $ym]]
+
+        # stack vias up to the capacitor's top plate
+        rect via1 [expr {$x + 0.87}] [expr {$ym - 0.13}] [expr {$x + 1.13}] [expr {$ym + 0.13}]
+        rect m2 [expr {$x + 0.81}] [expr {$ym - 0.16}] [expr {$x + 1.99}] [expr {$ym + 0.16}]
+        rect via2 [expr {$x + 1.66}] [expr {$ym - 0.14}] [expr {$x + 1.94}] [expr {$ym + 0.14}]
+        rect m3 [expr {$x + 1.6}] [expr {$ym - 0.2}] [expr {$x + 2.9}] [expr {$ym + 0.2}]
+        rect via3 [expr {$x + 2.44}] [expr {$ym - 0.16}] [expr {$x + 2.76}] [expr {$ym + 0.16}]
+        set ymim [expr {$yp + 1.0}]
+        rect m4 [expr {$x + 2.3}] [expr {$ym - 0.3}] [expr {$x + 2.9}] [expr {$ymim + 0.5}]
+        rect mimcap $x $ymim [expr {$x + $cap}] [expr {$ymim + $cap}]
+        rect mimcc [expr {$x + 0.3}] [expr {$ymim + 0.3}] [expr {$x + $cap - 0.3}] [expr {$ymim + $cap - 0.3}]
+        rect m4 $x $ymim [expr {$x + $cap}] [expr {$ymim + $cap}]
+    }
+
+    # place the restorer inputs at both ends
+    dev n LNB$s $xl $yn QB$s ${s}2 VSS C1 C2
+    dev n LNA$s $xa $yn QA$s ${s}1 VSS C1 C2
+    rect m1 [expr {$xa - 0.56}] [expr {$yn + [finger LNA$s] + 0.15}] [expr {$xa - 0.27}] [expr {$ym + 0.16}]
+
+    # bring node 1 back to the first stage on metal3 over the NMOS, clear of the bottom plate
+    set x4 [expr {$x0 + 4 * $pitch}]
+    set yr [expr {$yn + $wn / 2.0}]
+    set yg [expr {$yn + $wn + 0.365}]
+    set yv [expr {$yn + $wn - 0.1}]
+    rect m3 [expr {$x4 + 1.6}] [expr {$yr - 0.15}] [expr {$x4 + 1.9}] [expr {$ym + 0.2}]
+    rect m3 [expr {$x0 - 0.615}] [expr {$yr - 0.15}] [expr {$x4 + 1.9}] [expr {$yr + 0.15}]
+    rect m3 [expr {$x0 - 0.615}] [expr {$yr - 0.15}] [expr {$x0 - 0.215}] [expr {$yv + 0.2}]
+    rect via2 [expr {$x0 - 0.555}] [expr {$yv - 0.14}] [expr {$x0 - 0.275}] [expr {$yv + 0.14}]
+    rect m2 [expr {$x0 - 0.575}] [expr {$yv - 0.19}] [expr {$x0 - 0.255}] [expr {$yg + 0.16}]
+    rect m1 [expr {$x0 - 0.575}] [expr {$yn + $wn + 0.15}] [expr {$x0 - 0.255}] [expr {$yn + $wn + 0.58}]
+    rect via1 [expr {$x0 - 0.545}] [expr {$yg - 0.13}] [expr {$x0 - 0.285}] [expr {$yg + 0.13}]
+
+    # take node 2 under the first stage to its restorer device
+    set yb [expr {$yn + 1.0}]
+    set yl [expr {$yn + $wl + 0.365}]
+    rect m2 [expr {$x0 + 0.84}] [expr {$yb - 0.16}] [expr {$x0 + 1.16}] [expr {$ym + 0.16}]
+    rect m2 [expr {$xl - 0.575}] [expr {$yb - 0.16}] [expr {$x0 + 1.16}] [expr {$yb + 0.16}]
+    rect m2 [expr {$xl - 0.575}] [expr {$yb - 0.16}] [expr {$xl - 0.255}] [expr {$yl + 0.19}]
+    rect m1 [expr {$xl - 0.575}] [expr {$yn + $wl + 0.15}] [expr {$xl - 0.255}] [expr {$yn + $wl + 0.58}]
+    rect via1 [expr {$xl - 0.545}] [expr {$yl - 0.13}] [expr {$xl - 0.285}] [expr {$yl + 0.13}]
+
+    # tap the PMOS well at the tail node and the substrate under the NMOS
+    set xe [expr {$x4 + 3.45 + 0.3}]
+    set yt [expr {$yp + $wp + 0.8}]
+    rect nwell [expr {$x0 - 0.9}] [expr {$yn + $wn + 0.9}] [expr {$xe + 0.3}] [expr {$yt + 0.61}]
+    rect nsd [expr {$x0 - 0.3}] $yt $xe [expr {$yt + 0.41}]
+    rect nsc [expr {$x0 + 0.2}] [expr {$yt + 0.12}] [expr {$xe - 0.5}] [expr {$yt + 0.29}]
+    rect li [expr {$x0 - 0.3}] [expr {$yt + 0.12}] $xe [expr {$yt + 0.29}]
+    rect mcon [expr {$x0 + 0.2}] [expr {$yt + 0.12}] [expr {$xe - 0.5}] [expr {$yt + 0.29}]
+    rect m1 [expr {$x0 - 0.3}] [expr {$yp + $wp + 0.35}] $xe [expr {$yt + 0.41}]
+    set yb [expr {$yn - 1.21}]
+    set xf [expr {$xa + 1.2}]
+    rect psd [expr {$xl - 0.6}] $yb $xf [expr {$yb + 0.41}]
+    rect psc [expr {$xl - 0.1}] [expr {$yb + 0.12}] [expr {$xf - 0.5}] [expr {$yb + 0.29}]
+    rect li [expr {$xl - 0.6}] [expr {$yb + 0.12}] $xf [expr {$yb + 0.29}]
+    rect mcon [expr {$xl - 0.1}] [expr {$yb + 0.12}] [expr {$xf - 0.5}] [expr {$yb + 0.29}]
+    rect m1 [expr {$xl - 0.6}] $yb $xf [expr {$yn - 0.35}]
+
+    set ::plate [list [expr {$ymim - 0.3}] [expr {$ymim + $cap + 0.3}]]
+    set ::caps_end [expr {$x4 + $cap + 0.3}]
+}
+
+# Draw one side with its tail and trim inverters
 # Ring N is drawn as the mirror image of ring P, from the centre outwards.
 proc side {s} {
     global row_y
-    set node [expr {$s eq "P" ? "P" : "N"}]
     set vr VR$s
     set nd ND$s
 
@@ -421,30 +511,11 @@ proc side {s} {
     }
     set ::reach [expr {max($::reach, $x)}]
 
-    # place the ring PMOS in their own well at the tail node
-    set y [expr {$row_y(R2) + 1.6}]
-    set x 15.0
-    set start $x
-    for {set k 0} {$k < 5} {incr k} {
-        set d $node[expr {($k + 1) % 5 + 1}]
-        set g $node[expr {$k + 1}]
-        set x [expr {[dev p RP$s$k $x $y $d $g $vr C1 C2] + 1.6}]
-    }
-    ring n [expr {$start - 1.6}] [expr {$row_y(R2) + 0.3}] [expr {$x - 0.4}] [expr {$row_y(R2) + 7.5}] \
-        $vr [expr {$x - 1.2}] $row_y(R2) C2
-
-    # place the ring NMOS, tail mirror, level restorer and trim inverters
+    # place the tail mirror and trim inverters
     set y [expr {$row_y(R3) + 1.6}]
     set x 15.0
-    for {set k 0} {$k < 5} {incr k} {
-        set d $node[expr {($k + 1) % 5 + 1}]
-        set g $node[expr {$k + 1}]
-        set x [expr {[dev n RN$s$k $x $y $d $g VSS C2 C3] + 1.6}]
-    }
     set x [expr {[dev n MND$s $x $y $nd $nd VSS C2 C3] + 1.6}]
     set x [expr {[dev n MNS$s $x $y $vr $nd VSS C2 C3] + 1.6}]
-    set x [expr {[dev n LNA$s $x $y QA$s ${node}1 VSS C2 C3] + 1.6}]
-    set x [expr {[dev n LNB$s $x $y QB$s ${node}2 VSS C2 C3] + 1.6}]
     set x [expr {[dev n BN$s $x $y R$s QA$s VSS C2 C3] + 1.6}]
     set x [expr {[dev n DN$s $x $y DX$s QB$s VSS C2 C3] + 1.6}]
     for {set k 0} {$k < 7} {incr k} {
@@ -452,14 +523,7 @@ proc side {s} {
     }
     set ::reach [expr {max($::reach, $x)}]
 
-    # place the load capacitors
-    set x 15.0
-    set cap [w C${node}0]
-    for {set k 0} {$k < 5} {incr k} {
-        mim $x [expr {$row_y(R4) + 1.0}] $cap $node[expr {($k + 1) % 5 + 1}] C3
-        set x [expr {$x + $cap + 2.3}]
-    }
-    set ::caps_end [expr {$x - 2.16}]
+    oscillator $s
 }
 
 # Draw the shared bias in the middle
@@ -492,9 +556,8 @@ proc build {} {
     with 0 1 0.0 [expr {$row_y(AB) + $array_top}] { trim_array IINN NDP VRN B. CB CBm }
 
     # draw one bottom plate under every load capacitor
-    global caps_end
-    set cap [w CP0]
-    rect m3 -$caps_end [expr {$row_y(R4) + 0.86}] $caps_end [expr {$row_y(R4) + 1.14 + $cap}]
+    global caps_end plate
+    rect m3 -$caps_end [lindex $plate 0] $caps_end [lindex $plate 1]
 }
 
 # Draw the well and substrate rings that span a whole row
@@ -506,9 +569,9 @@ proc side_rings {} {
 }
 
 # Plan the rows, with channel heights from a first pass that only counts tracks
-set order {CBm AB CB R4 C3 R3 C2 R2 C1 R1 CA AA CAm}
+set order {CBm AB CB C3 R3 C2 R2 C1 R1 CA AA CAm}
 set array_top [expr {($rows + 2) * $unit_py + 1.6}]
-set height [list AB [expr {$array_top + 1.6}] AA [expr {$array_top + 1.6}] R4 [expr {[w CP0] + 2.8}] R3 7.8 R2 7.8 R1 7.8]
+set height [list AB [expr {$array_top + 1.6}] AA [expr {$array_top + 1.6}] R3 7.8 R2 [expr {[finger RNP0] + [finger RPP0] + 5.4}] R1 7.8]
 set reach 80.0
 
 proc plan {sizes} {
@@ -553,7 +616,7 @@ set shared {VSS VDDA IBP XD VT IINP IINN}
 set left {}
 foreach net [lsort [array names spans]] {
     if {[llength $spans($net)] < 2 || $net in $shared} continue
-    if {[regexp {^(VRP|NDP|RP|DXP|QAP|QBP|P[1-5]|TBP[0-6]|TRIMP[0-6])$} $net]} { lappend left $net }
+    if {[regexp {^(VRP|NDP|RP|DXP|QAP|QBP|TBP[0-6]|TRIMP[0-6])$} $net]} { lappend left $net }
 }
 array set spine_x {}
 set i 0
@@ -561,17 +624,18 @@ foreach net $shared {
     set spine_x($net) [expr {($i - 3) * 0.8}]
     incr i
 }
-# keep the ring nodes' spines beside the ring, because their wiring loads the stages directly
+# keep a quiet trim spine between the restorer's spines
+set quiet [lsearch -all -inline -regexp $left {^TRIMP}]
+set busy {}
+foreach net {QAP QBP RP DXP} {
+    lappend busy $net [lindex $quiet 0]
+    set quiet [lrange $quiet 1 end]
+}
+set left [concat $busy [lsearch -all -inline -not -regexp $left {^(QAP|QBP|RP|DXP|TRIMP[0-3])$}]]
 set i 0
-set near 0
 foreach net $left {
-    if {[regexp {^P[1-5]$} $net]} {
-        set x [expr {7.0 + $near * 2.0}]
-        incr near
-    } else {
-        set x [expr {$reach + 3.0 + $i * 0.8}]
-        incr i
-    }
+    set x [expr {$reach + 3.0 + $i * 0.8}]
+    incr i
     set spine_x($net) -$x
     set spine_x([string map {P N} $net]) $x
 }
@@ -596,19 +660,19 @@ foreach net [array names spans] {
     }
     if {$many} {
         if {$net eq "VSS"} {
-            set plate [expr {$row_y(R4) + 1.0 + [w CP0] / 2.0}]
-            abox via3 [expr {$spine_x($net) - 0.16}] [expr {$plate - 0.16}] [expr {$spine_x($net) + 0.16}] [expr {$plate + 0.16}]
-            set low [expr {min($low, $plate)}]
-            set high [expr {max($high, $plate)}]
+            set centre [expr {([lindex $plate 0] + [lindex $plate 1]) / 2.0}]
+            abox via3 [expr {$spine_x($net) - 0.16}] [expr {$centre - 0.16}] [expr {$spine_x($net) + 0.16}] [expr {$centre + 0.16}]
+            set low [expr {min($low, $centre)}]
+            set high [expr {max($high, $centre)}]
         }
         abox m4 [expr {$spine_x($net) - 0.2}] [expr {$low - 0.2}] [expr {$spine_x($net) + 0.2}] [expr {$high + 0.2}]
         set where($net) [list m4 $spine_x($net) [expr {($low + $high) / 2.0}]]
     }
 }
 
-# Label the ports
+# Label the ports and the ring nodes
 set ports {IINP IINN TRIMP0 TRIMP1 TRIMP2 TRIMP3 TRIMP4 TRIMP5 TRIMP6 TRIMN0 TRIMN1 TRIMN2 TRIMN3
-    TRIMN4 TRIMN5 TRIMN6 IBP RP RN VDDA VSS}
+    TRIMN4 TRIMN5 TRIMN6 IBP RP RN VDDA VSS P1 P2 P3 P4 P5 N1 N2 N3 N4 N5}
 foreach net $ports {
     lassign $where($net) layer x y
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
