@@ -280,10 +280,9 @@ Well taps too far apart
    tap then sat 0.05 um from the ring (diff/tap.3), and the ring was moved out by 0.4 um.
 
 Estimated wire loads in the schematic
-   The schematic still holds its 22 ideal wire capacitors (``Cw*``), which ``signoff run`` refuses
-   in LVS, while ``signoff extract`` ignores them. Until the schematic drops them, the VCO
-   configuration compares the layout with ``build/layout/fanmash_vco.spice``, the same netlist
-   without those lines.
+   The schematic held 22 ideal wire capacitors (``Cw*``), which ``signoff run`` refuses in LVS.
+   They were removed once the core was drawn, because the extracted netlist carries the real
+   wiring, and the layout is now compared with the schematic's own netlist.
 
 Low-threshold devices drawn as standard ones
    When the replica diode ``MRD`` and ``MX`` became ``pfet_01v8_lvt`` and ``nfet_01v8_lvt``, LVS
@@ -294,8 +293,8 @@ Low-threshold devices drawn as standard ones
 
 Sweep stopped by the bench time limit
    On the extracted netlist a ``vco_sweep`` point took 8 to 10 min of CPU time, and both runs were
-   stopped at signoff's default of 30 minutes after three of the nine points. The bench in
-   ``signoff/vco.toml`` allows 150 minutes.
+   stopped at signoff's default of 30 minutes after three of the nine points. The bench now
+   runs on the merged extraction described below and keeps the default limit.
 
 Ring at half its frequency after extraction
    The extracted core ran at 9.1 MHz at tt against 19.6 MHz from the schematic, with the same
@@ -306,3 +305,92 @@ Ring at half its frequency after extraction
    stand beside the ring, 2 um apart, and each ring node's track has a free track beside it. That
    brings the wiring down to 25 to 40 fF and the coupling of neighbours to 7 to 9 fF, which is
    still more than the schematic assumes.
+
+Ring nodes routed through the channels
+   Even with the spines beside the ring, each ring node carried 25 to 40 fF, 7 to 9 fF of it to
+   a neighbouring node, because the ring PMOS and NMOS sat in different rows and every node ran
+   through two channels and a metal4 spine. Each stage is now drawn as its PMOS over its NMOS,
+   with both drains on one metal1 bar that runs on to the next stage's gates and up a via stack
+   to the stage's MIM over the PMOS. Node 1 returns to the first stage on metal3 over the NMOS,
+   and node 2 reaches its restorer device on metal2 under the first stage, so no neighbouring
+   nodes run side by side. A ring node now carries 9.8 to 13.1 fF, of which 1.4 to 1.6 fF goes
+   to each neighbour. Both rings stand in the row between the tail sources and the tail
+   mirrors, so their restorer devices reach the latch through one channel.
+
+Load capacitors too close to their via stacks
+   The first compact ring put each MIM 0.96 um from the metal3 of its own node's via stack, and
+   both decks flagged it (capm.11 in Magic, 1.34 um, and capm.2b_a in KLayout, 1.2 um from the
+   bottom plate). The capacitors now start 1.0 um above the PMOS, with the plate 0.3 um below
+   them.
+
+Mirror fingers in different model bins
+   The diode ``MBD`` (W 10 um) was drawn as four fingers of 2.5 um and each tail source ``MI0``
+   (W 7.8 um) as two fingers of 3.9 um, which fall in different model bins. The extracted ring
+   ran at 16.07 MHz at tt, against 18.10 MHz from the same netlist with both devices as single
+   fingers. ``MI0`` now takes the finger width of ``MBD`` (three fingers of 2.6 um). The
+   schematic's unfingered devices still fall in another bin, so the extracted core has about 5%
+   more gain per unit for its centre frequency than the schematic.
+
+Load capacitors sized for the drawn wiring
+   With the compact ring and single-finger mirrors, the extracted core still ran 7% below the
+   schematic at tt with MIMs of 3.7 um (18.10 MHz against 19.56 MHz). Extracted runs with MIMs
+   of 2.8 um and 3.1 um gave 19.45 and 18.71 MHz, and 9.79 and 9.43 MHz per unit. The MIMs are
+   now 2.97 um square in both the schematic and the layout, and the extracted core runs at
+   19.04 MHz with 9.58 MHz per unit, against 19.56 MHz and 9.33 MHz per unit from the schematic
+   with the former MIMs. The schematic itself now runs at 21.66 MHz.
+
+Restorer too slow at ss_cold
+   With the compact rings in the bottom row, ring N stopped in ``vco_sweep`` at ss_cold at its
+   two fastest points (about 28 and 30 MHz) while ring P reached 30.2 MHz and the schematic
+   33.6 MHz. The restorer nets QA and QB of each ring ran on adjacent channel tracks and metal4
+   spines 0.8 um apart and coupled by 13 to 14 fF, and ring N's nets carried about 7 fF more
+   wiring than ring P's. The rings moved up next to the latch, each restorer net (QA, QB, R
+   and DX) now has a free track after it, and a trim input's spine stands between two restorer
+   spines, which brings the coupling of QA and QB down to 4 to 6 fF.
+
+Extracted netlist too slow to simulate
+   Magic's flat netlist held about 2,850 MOS, 976 of them shorted dummies, because every trim
+   unit and finger is a device of its own. ``layout/extract.tcl`` extracts capacitance only and
+   writes parallel devices as one with ``m`` (``ext2spice merge conservative``), and
+   ``layout/merged.py`` drops the shorted dummies and writes the schematic's port order. It
+   also gives every merged device ``mult`` equal to its ``m``, because the kit scales mismatch
+   with ``mult`` and not with ``m``, as the schematic's devices do. Coupling under 0.5 fF
+   between two signal nets is moved to VSS at both ends, which keeps every net's load and made
+   ngspice about a quarter faster with the same frequencies. The netlist holds 155 devices and
+   all of Magic's capacitance, and a ``vco_sweep`` at tt takes 147 s in ngspice against 104 s
+   on the schematic.
+
+Integrator step
+---------------
+
+Overshoot after the calibration drive
+   The state overshot its held level by 10.3% at ff, 125 C, 1.9 V with res and cap high
+   (``integrator_step``), against the project's 10%, while the loop had 80.5 degrees of margin.
+   During the drive the summing nodes sit 18.8 mV apart, the lag that the OTA needs to ramp its
+   output. The DAC current then stops within 1 ns, faster than the loop follows, so the output
+   stage keeps driving current through C and drains the summing nodes' own capacitance. They
+   swung to -26.8 mV, and the state's excess over the held level (28.9 mV) is that swing carried
+   through C. The Rcal switches open at the same edge and step the summing nodes' common mode by
+   -90 mV, which adds about 2 points (8.2% with Rcal opened one cycle later). A 330 fF MIM cap
+   from each Rdac, three quarters of the way to the summing node, to VSS now gives the DAC current
+   a time constant of about 2 ns.
+
+Filter cap left charged by a weak clamp
+   With the filter cap at the middle of Rdac, the held level at ss_cold rose by 1.1% and
+   ``level_edge`` read 1.33% at ss_cold. The clamp TG's standard-Vt NMOS is near threshold at VCM
+   with 1.7 V and -40 C, and the pair measured about 41 kOhm, so the cap was still 25 mV off VCM
+   when the clamp opened. The same weak clamp left 0.15 to 0.25% of edge charge in the level at
+   every 1.7 V corner before the cap was added. The clamp NMOS is now lvt (W 16 um, L 0.18 um),
+   and the cap sits next to the summing node, where it holds a quarter of the voltage and passes
+   only a quarter of what is left into the summing node. An lvt clamp PMOS as well (W 32 um,
+   L 0.35 um) gave an edge part of -0.082% at ff_hot, against -0.067% with the standard PMOS,
+   so the PMOS stays standard.
+
+Operating point lost with the lvt clamp
+   With the lvt clamp NMOS at L 0.15 um, the operating point of ``noise`` at ff_hot and
+   fast_cold and of ``ota_loop`` at ff, 125 C, 1.9 V with res and cap high no longer converged
+   (NaN from the first iterations, then gmin, source stepping and the transient op all failed).
+   The same decks converged when run without signoff's start-up file, so the solution is fragile
+   rather than absent, and ``noise`` at ff, 125 C, 1.9 V with res and cap high already failed this
+   way before any change. L 0.18 um converges in both decks. A ``.nodeset`` on the DAC's phase
+   logic in those benches would remove the fragility.

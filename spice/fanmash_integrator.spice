@@ -36,6 +36,16 @@ xrdn2 rdn1 rdn2 VSS sky130_fd_pr__res_high_po_1p41 l=33.53
 xrdn3 rdn2 rdn3 VSS sky130_fd_pr__res_high_po_1p41 l=33.53
 xrdn4 rdn3 SUMN VSS sky130_fd_pr__res_high_po_1p41 l=33.53
 
+* DAC current filter
+* A 330 fF cap three quarters down each Rdac gives the DAC current a time
+* constant of about 2 ns. A current that stops within 1 ns, as at the end of
+* a calibration drive, drains the summing node faster than the loop follows,
+* and the state overshot its held level by 10%. The cap must be empty when
+* the one-cycle clamp opens, or what it still holds moves the level, so it
+* sits near the summing node where it holds little and is no larger.
+xcdp rdp3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 mf=1 m=1
+xcdn rdn3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 mf=1 m=1
+
 * calibration resistors, copies of Rin
 xrcp1 VCM rcp1 VSS sky130_fd_pr__res_high_po_1p41 l=42.22
 xrcp2 rcp1 rcp2 VSS sky130_fd_pr__res_high_po_1p41 l=42.22
