@@ -216,10 +216,13 @@ was shown on a run, and the fix was checked on the bench that the last column na
    * - T7
      - CI took 91 of the 120 minutes allowed.
      - serious
-     - The search brackets the code from code 0 upward in about four trials instead of nine, and
-       returns the binary search's code wherever the count rises with the code. Mismatch samples
-       compute only the figures that their rows read. Every bench prints its CPU time.
-     - ``tests/test_trim.py`` (2000 rising curves against the binary search); the CI log.
+     - The search brackets the code from code 0 upward and returns the binary search's code
+       wherever the count rises with the code. It counts each ring's part of C_A - C_B and
+       crosses the rings over c and c + 1, so it closes in three or four trials instead of nine.
+       Conversion and start-up run at a 500 ps step limit. Mismatch samples compute only the
+       figures that their rows read. Every bench prints its CPU time.
+     - ``tests/test_trim.py`` (2000 rising curves against the binary search, crossed trials and
+       the half step); the CI log, which prints each bench's CPU time and its own wall time.
    * - T8
      - A mismatch sample at ss, 125 C, 1.7 V put the ring centres 20% apart, and the slower ring
        near stopping at 1.875 units.

@@ -209,8 +209,13 @@ Simulation time of the whole core
 Ring frequency error from a coarse step
    With a 1 ns step limit, single ring periods scattered by +-1.5% around their mean, which is
    numerical and not physical: with 50 ps they agree to 0.004%. A 200 ps limit leaves about
-   0.05%, at 60% of the CPU time of 100 ps. The conversion needs the same limit, because phase
-   error in the rings accumulates into the recombined mean.
+   0.05%, at 60% of the CPU time of 100 ps. The conversion first ran at the same limit, because
+   phase error in the rings accumulates into the recombined mean. A later whole-core conversion
+   at code 0 and tt read that 64-cycle DC mean at -0.32, -0.57 and -0.73% FS with 200, 300 and
+   500 ps, while the conversion unit, the pulse density and the supply current agreed to 0.01%.
+   The DC mean depends on the rings' phase at the record's ends, so it moves by a few tenths of
+   a percent with any change of the step. The conversion and start-up now run at 500 ps, and
+   the DC figures carry that spread against their +-2% FS limit; the trim trials stay at 200 ps.
 
 Temperature changed inside a session
    ``option temp`` inside one ngspice session gave C_A - C_B = 9673 at 7 C against 12449 from a
@@ -245,6 +250,16 @@ Conversion unit against the input level
    0.31541, 0.31590 and 0.31621 V, so the unit moves by about +-0.13% over that range. A held
    level made with 16 drive cycles less 8 gave 0.31588 V, the unit at zero input. The
    calibration bench compares the level with the unit of a record at +0.25 FS. Not resolved.
+
+CI over its time bound
+   The clean-clone CI of 96dd53d took 93 minutes against a bound of 75. Its benches are those of
+   af2e4a0, whose bench runs took 41237 s of CPU time, 27000 s of it in whole-core runs. A whole-core transient costs about 170 s of CPU
+   time for each microsecond of circuit time: 4076 equations, 7 accepted points a nanosecond and
+   4.5 Newton iterations a point, 75% of it in device evaluation. Gear integration, device bypass,
+   trtol and reltol saved nothing, and a trim trial took 218, 190 and 181 s at 200, 300 and
+   500 ps. The search now counts each ring's part of C_A - C_B and crosses the rings over c and
+   c + 1, so a right prediction closes in three trials instead of four, and the conversion and
+   start-up run at 500 ps (above).
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz

@@ -1,0 +1,3 @@
+* schematic port order for the merged netlist test
+.subckt fanmash_vco IN OUT VDDA VSS
+.ends
