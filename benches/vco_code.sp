@@ -5,7 +5,7 @@ VCO trim code needed at one corner
 .param coden=64
 .param vd=0
 .param rsrc=100
-.param fixed=48
+.param fixed=32
 .param unitscale=1
 
 * supplies

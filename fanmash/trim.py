@@ -4,7 +4,7 @@ import math
 
 BITS = 7
 TARGET = 12288          # 2 * G2 * 16384 counts between levels A and B
-FIXED_UNITS = 48        # r = (48 + code) / 86; used only to predict the first bracket
+FIXED_UNITS = 32        # r = (32 + code) / 86; used only to predict the first bracket
 
 
 def search(measure, bits=BITS, target=TARGET, fixed=FIXED_UNITS):
