@@ -194,10 +194,10 @@ was shown on a run, and the fix was checked on the bench that the last column na
    * - T4
      - The trim ran out at ss, 125 C, 1.7 V with res and cap high (code 127, -4.6%).
      - serious
-     - The trim is r = (48 + code)/86 with larger units, which spans 3 to 1 between codes 8 and
-       119 and moves the gain by at most 2.1% a code. The kept codes are 45, 81 + 1/2 and
-       20 + 1/2 at tt, ss_cold and ff_hot, 99 at ss, 125 C, 1.7 V and 11 + 1/2 at ff, -40 C,
-       1.9 V.
+     - The trim is r = (32 + code)/86 with larger units, which spans 3.8 to 1 between codes 8
+       and 119. With the extracted core the kept codes at ss, 125 C, 1.7 V and at ff, -40 C,
+       1.9 V are 102 and 25, and 99 to 102 + 1/2 and 23 to 25 on their mismatch samples (crossings
+       calibration on commit 3156242).
      - ``trim_headroom`` and ``trim_headroom_mismatch``; ``vco_code`` and the calibration bench at
        the crossings (``make crossings``).
    * - T5
@@ -243,6 +243,9 @@ was shown on a run, and the fix was checked on the bench that the last column na
      - Long records showed 18.8 to 26.2 dB of in-band cancellation, against 47 dB for an ideal
        modulator, because of the gain error and a lag between the stages.
      - serious
-     - The gain error is T2. The lag and the model that carries it are a later part.
+     - The gain error is T2. The lag and the model that carries it are a later part. With the
+       gain error at -0.15 to +0.20%, ``make long-record`` on commit 96dd53d (schematic) read
+       29.4, 27.3 and 28.0 dB at tt, ss_cold and ff_hot, and the best-fit coefficient (within
+       0.7% of the nominal one) gained at most 0.14 dB, so what is left is not the gain.
      - ``make long-record`` prints the cancellation at each corner; the model is listed as
        pending.
