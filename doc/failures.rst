@@ -261,6 +261,16 @@ CI over its time bound
    c + 1, so a right prediction closes in three trials instead of four, and the conversion and
    start-up run at 500 ps (above).
 
+DC mean moved negative
+   In the CI run of e5b6ceb the 64-cycle DC mean read -1.30, -1.05 and -2.60% FS at +0.4 FS and
+   -0.52, -1.38 and -1.41% FS at -0.4 FS at tt, ss_cold and ff_hot, against -0.57, -0.81, -0.57
+   and -0.11, -0.11, -0.27 in the CI run of af2e4a0, so ``dc_pos`` misses its +-2% FS limit at
+   ff_hot. Both polarities moved the same way, which points at an offset of about -1% FS rather
+   than a gain error; the stage-2 gain against the conversion unit stayed within +-0.26%.
+   Between the two runs the conversion step went from 200 to 500 ps (-0.4% FS at tt on its own,
+   above), the DAC gained its current filter and a low-threshold clamp, and the VCO became its
+   extraction with a 32-unit fixed trim. Not resolved; listed in ``signoff/pending``.
+
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
    at -1.875 units, and stopped. The sweep window is 36 CLK cycles, enough for two rising edges

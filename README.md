@@ -35,62 +35,73 @@ spectrum is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
-Every figure below comes from the transistor-level schematic, from the whole
-`signoff run signoff/fanmash.toml` of commit af2e4a0 in a clean clone (the `.ci/run` of that
-commit), and names the bench that printed it. Mismatch rows draw fixed-seed samples at tt. The
-VCO core is drawn and passes DRC and LVS, but no bench simulates its extraction yet (see below),
-so every VCO figure is still the schematic's.
+Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit e5b6ceb in
+a clean clone (the `.ci/run` of that commit) and names the bench that printed it. The VCO core
+is its merged extraction in every bench that holds it, and every other block is its schematic.
+Mismatch rows draw fixed-seed samples at tt.
 
 | Row (limit) | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.57 | -0.81 | -0.57 |
-| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.11 | -0.11 | -0.27 |
-| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.73, -0.65, -0.57 |  |  |
-| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +0.14 |  |  |
-| Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.65 |  |  |
-| Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | +0.10 | -0.15 | -0.02 |
-| The same, 5 mismatch samples (+-0.8%) | `calibration` | +0.25, -0.09, -0.12, -0.16, -0.06 |  |  |
-| Untrimmed gain error at code 64 (reported) | `calibration` | +20.5 | -13.4 | +64.1 |
-| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.011 | 0.011 | 0.066 |
-| OTA phase margin (at least 55 deg) | `ota_loop` | 76.8 | 61.5 | 65.7 |
-| CMFB phase margin (at least 45 deg) | `ota_loop` | 80.7 | 84.8 | 77.1 |
+| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -1.30 | -1.05 | -2.60 |
+| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.52 | -1.38 | -1.41 |
+| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.40, +0.08, -1.05 |  |  |
+| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | -1.68 |  |  |
+| Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.66 |  |  |
+| Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | -0.09 | -0.24 | +0.37 |
+| The same, 5 mismatch samples (+-0.8%) | `calibration` | +0.18, -0.02, +0.35, +0.20, -0.09 |  |  |
+| Untrimmed gain error at code 64 (reported) | `calibration` | +10.9 | -19.1 | +48.5 |
+| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.024 | 0.016 | 0.037 |
+| OTA phase margin (at least 55 deg) | `ota_loop` | 77.0 | 69.4 | 65.5 |
+| CMFB phase margin (at least 45 deg) | `ota_loop` | 80.7 | 84.7 | 77.1 |
 | Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 29.3 | 30.9 | 27.6 |
-| Start-up after a supply ramp (at most 5 us) | `startup` | 1.49 | 1.63 | 1.39 |
-| Gain over 1.7 to 1.9 V, code kept (+-0.8%, project) | `calibration` | +0.27 | +0.24 | -0.55 |
-| Level against the conversion unit (+-0.3%, project) | `calibration` | -0.01 | +0.16 | -0.02 |
-| The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.12, -0.03, -0.01, -0.04, -0.03 |  |  |
-| Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | +0.23 | -0.13 | -0.12 |
-| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | +0.23 | -0.13 | -0.11 |
-| Kept code (8 to 119, project) | `calibration` | 45 | 81 | 20 |
-| The same, 5 mismatch samples (8 to 119, project) | `calibration` | 45, 45, 43, 44, 46 |  |  |
-| Slower ring at -1.875 units (at least 4 MHz, project) | `linearity` | 4.83 | 5.44 | 5.80 |
-| Faster ring at +1.875 units (at most 36 MHz, project) | `linearity` | 33.0 | 33.6 | 34.1 |
-| State overshoot after the drive (at most 10%, project) | `integrator_step` | 8.2 | 7.3 | 8.2 |
-| Settling to 0.1% after the drive (at most 60 ns, project) | `integrator_step` | 29.0 | 36.7 | 25.5 |
+| Start-up after a supply ramp (at most 5 us) | `startup` | 1.49 | 1.62 | 1.39 |
+| Gain over 1.7 to 1.9 V, code kept (+-0.8%, project) | `calibration` | -0.36 | +0.15 | -0.32 |
+| Level against the conversion unit (+-0.3%, project) | `calibration` | -0.02 | +0.04 | -0.14 |
+| The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.01, -0.05, -0.07, +0.05, -0.05 |  |  |
+| Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | -0.01 | -0.23 | +0.26 |
+| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | -0.03 | -0.26 | +0.27 |
+| Kept code (8 to 119, project) | `calibration` | 54 | 86 | 33 |
+| The same, 5 mismatch samples (8 to 119, project) | `calibration` | 55, 53, 52, 53, 53 |  |  |
+| Slower ring at -1.875 units (at least 4 MHz, project) | `linearity` | 5.13 | 6.27 | 6.18 |
+| Faster ring at +1.875 units (at most 36 MHz, project) | `linearity` | 33.4 | 34.4 | 34.3 |
+| State overshoot after the drive (at most 10%, project) | `integrator_step` | 4.9 | 2.0 | 6.4 |
+| Settling to 0.1% after the drive (at most 60 ns, project) | `integrator_step` | 29.0 | 29.1 | 27.1 |
 
-Other figures of the same run: the kept codes are 45, 81 + 1/2 and 20 + 1/2 at tt, ss_cold and
-ff_hot, and the calibrated gain drifts by -0.076, -0.036 and -0.119%/K, which leaves a
-temperature window of 8.8, 17.5 and 6.2 K either side of the calibration temperature after the
-residual. The conversion unit is 0.3872, 0.3162 and 0.4762 V. The crossings of the ranges, with
-the calibration on five mismatch samples at slow and hot and at fast and cold, are in
-`doc/crossings.rst`.
+The DC mean at +0.4 FS misses its +-2% FS limit at ff_hot (-2.60), so that CI run ended
+`SIGNOFF FAIL fanmash`; the row is now listed in `signoff/pending`. Both DC polarities moved by
+about -1% FS against the CI run of af2e4a0, while every stage-2 gain stayed within +-0.27% of the
+conversion unit, and the cause is not found yet (`doc/failures.rst`). Other figures of the same
+run: the kept codes are 54, 86 and 33 at tt, ss_cold and ff_hot, and the conversion unit is
+0.3874, 0.3162 and 0.4757 V. The state peaked at 1.80 to 1.88 units of that unit in the DC
+records. The crossings of the ranges, with the calibration on five mismatch samples at slow and
+hot and at fast and cold, are in `doc/crossings.rst`.
 
-That CI run took 116 minutes of wall time on 8 cores, against an aim of 30 minutes and the
-75-minute bound set for this work, and 41237 s of bench CPU time; for its first 50 minutes the
-machine also ran the crossings and the long record, so a run alone should take less. The
-longest bench run was `dc_pos` at ss_cold, 2743 s of CPU time; a whole-core DC or sine run takes
-2189 to 2743 s, a calibration run 806 to 1706 s, a linearity run 1482 to 1629 s and a start-up
-run 918 to 1027 s. CI prints the CPU time of every bench run and its own wall time.
+That CI run took 88 minutes of wall time on 8 cores, against an aim of 30 minutes and the
+75-minute bound set for this work, and 35453 s of bench CPU time (41237 s before the crossed
+search and the coarser conversion step). For its first 35 minutes one calibration run of the
+crossings shared the machine, and for its last 25 minutes three diagnostic DC runs ran beside it
+at low priority. The longest bench run was `dc_pos` on mismatch sample 1, 2201 s of CPU
+time; a whole-core DC or sine run takes 1788 to 2201 s, a calibration run 793 to 1518 s, a
+linearity run 1484 to 1530 s and a start-up run 678 to 786 s. The extracted VCO makes each
+whole-core run cost more than the schematic did, which took back most of what the search saved.
+CI prints the CPU time of every bench run and its own wall time.
 
 The drawn VCO core (`layout/fanmash_vco.tcl`) is DRC clean in the kit's KLayout deck and
-Magic's full rules and matches its schematic in LVS; CI checks that and a planted layout fault
-with `signoff run layout/vco.toml --only lock,drc,lvs,pex,faults`. Its extraction is not yet
-simulated in any bench, and the drawn row `vco_linearity_drawn` is not run: the extracted rings
-run at about 2/3 of the schematic's frequency because of the ring nodes' wiring, and the
-extracted netlist (2851 MOS, 976 of them shorted dummies) simulates 50 to 100 times slower than
-the schematic. The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the
-calibration logic and its flow, the datasheet and the remaining planted faults are not built
-yet. All of these stand in `signoff/pending` with their reasons.
+Magic's full rules and matches its schematic in LVS. `make layout` also writes its extraction
+with parallel devices merged (145 MOS and 10 MIM, against 2853 MOS in a flat extraction), which
+every bench that holds the VCO simulates; each ring node carries 10 to 13 fF of wiring.
+`signoff run signoff/vco.toml` ended `SIGNOFF OPEN vco` in the same CI: DRC, LVS, extraction and
+the planted layout fault pass, and the drawn row `vco_linearity_drawn` reads 0.040, 0.044 and
+0.066% of span. It stays open, because signoff holds a row to the schematic until every block of
+its bench is drawn, and the V-to-I that drives the core is not.
+
+Outside CI, `make long-record` on commit 96dd53d (schematic, before the DAC filter) recorded 261
+fs1 cycles at +0.4 FS at each corner. Stage 2 cancelled 29.4, 27.3 and 28.0 dB of stage 1's
+in-band error at tt, ss_cold and ff_hot with the nominal coefficient, and the best-fit one (0.9986,
+0.9974 and 1.0070 times the nominal) gained at most 0.14 dB, so what is left is not the stage-2
+gain. The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the calibration logic
+and its flow, the datasheet and the remaining planted faults are not built yet. All of these
+stand in `signoff/pending` with their reasons.
 
 ## Benches
 
@@ -112,12 +123,15 @@ exactly one fs1 period with Rcal closed, clamps the DAC for one CLK cycle and ho
 are taken from the ring edges in a 26-cycle window that opens 75 ns into hold, and are scaled to
 the 16384-cycle count window, because a full window of transistor simulation would take hours.
 The first trial is at code 0, the lowest gain, so that no trial runs a ring faster than the
-target needs. Each further trial is predicted from the counts so far, strictly inside the
-bracket that they leave, until codes c and c + 1 bracket the target. That returns the binary
-search's own code wherever the count rises with the code (`tests/test_trim.py` checks it on
-2000 rising curves), in about four trials instead of nine. The nearest of c, c + 1/2 (ring N
-one code higher) and c + 1 is kept. A ring above fs2/2, or one with fewer than two whole periods
-in its window, stops the bench.
+target needs. Each ring's part of the count difference (A_P - B_P for ring P, B_N - A_N for
+ring N) depends on its own code alone, so the next two trials run the rings crossed over the
+predicted code c and c + 1 (P at c with N at c + 1, then P at c + 1 with N at c), which gives the
+counts at c, at c + 1 and at the half step. Where c and c + 1 do not bracket the target, each
+further trial is predicted from the counts so far, strictly inside the bracket that they leave.
+That returns the binary search's own code wherever the count rises with the code
+(`tests/test_trim.py` checks it on 2000 rising curves), in three or four trials instead of nine.
+The nearest of c, c + 1/2 (ring N one code higher) and c + 1 is kept. A ring above fs2/2, or
+one with fewer than two whole periods in its window, stops the bench.
 
 Every gain figure is referred to the conversion unit, the state change per fs1 period of full
 DAC drive in conversion. It is found by regressing the state change of each fs2 interval of a
@@ -151,18 +165,19 @@ While designing, run one bench at one corner:
 Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the
 ranges and the calibration with its mismatch samples at slow and hot and at fast and cold
 (results in `doc/crossings.rst`), and `make long-record` runs the long conversion records.
-`make layout` draws the VCO core, and `make doc/layout.png` plots it.
+`make layout` draws the VCO core and writes its merged extraction, and `make doc/layout.png`
+plots it.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: OTA, switch, comparator, DAC, V-to-I, VCO, bias |
-| `layout/` | the VCO core's Magic script, its plot script and its configuration of kind analog |
+| `layout/` | the VCO core's Magic script, its merged extraction and its plot script |
 | `spice/` | integrator, stage 1, stage 2 and core, hand-written above the leaf cells |
 | `benches/` | ngspice decks and the whole-core benches (`modulator.py`) |
 | `fanmash/` | recombination, decimator, trim search, waveform measurements |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the modulator's configuration, the VCO core's of kind analog, the locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossings of the ranges as corners |
 | `doc/` | design review, design failures, crossings, layout plot |
-| `tests/` | tests of the measurement code, the loop-gain case and the planted faults |
+| `tests/` | tests of the measurement code and the netlist writer, the known-answer cases and the planted faults |
