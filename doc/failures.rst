@@ -269,7 +269,14 @@ DC mean moved negative
    than a gain error; the stage-2 gain against the conversion unit stayed within +-0.26%.
    Between the two runs the conversion step went from 200 to 500 ps (-0.4% FS at tt on its own,
    above), the DAC gained its current filter and a low-threshold clamp, and the VCO became its
-   extraction with a 32-unit fixed trim. Not resolved; listed in ``signoff/pending``.
+   extraction with a 32-unit fixed trim. Scratch runs of ``benches/modulator.py dc_pos`` at
+   ff_hot on copies of that CI's netlists read -0.32% FS and a peak state of 1.23 units with the
+   DAC filter capacitors removed (lvt clamp kept), and +0.74% FS and 1.88 units with the filter
+   kept and the earlier standard clamp, against -2.60% FS and 1.88 units in CI. The filter's 2 ns
+   delay of the DAC current, which cured the calibration step's overshoot, raises the state's
+   excursions in conversion from about 1.2 to 1.9 units and leaves the DC mean swinging with
+   small changes. Not resolved: the filter must go, or move where conversion does not see it,
+   without bringing the overshoot back. Listed in ``signoff/pending``.
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
