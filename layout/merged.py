@@ -67,6 +67,8 @@ def main():
         lines.append(f"Cw{capacitors} {net} VSS {value:.6g}")
         capacitors += 1
     lines.append(".ends fanmash_vco")
+    if not devices:
+        raise SystemExit(f"{magic}: no devices extracted")
 
     with open(out, "w") as handle:
         handle.write("* fanmash_vco, extracted by Magic with parallel devices merged\n" + "\n".join(lines) + "\n")

@@ -3,36 +3,22 @@
 import cmath
 import math
 import os
-import re
-import subprocess
 
 import pytest
+
+import spice_case
+from spice_case import deck_parameters
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "loop_gain_macromodel.sp")
 SCRIPT = os.path.join(ROOT, "benches", "loop_gain.ctl")
-SOURCE_LINE = "source benches/loop_gain.ctl"
 
 PM_TOLERANCE_DEG = 0.3
 UGF_TOLERANCE = 0.01
-SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.e]+?)(meg|[tgkmunpf])?", text.lower())
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 def case_parameters():
     """Plain numeric .param values of the case deck."""
-    values = {}
     with open(CASE) as handle:
-        for line in handle:
-            if line.lower().startswith(".param"):
-                for name, value in re.findall(r"(\w+)=([^\s{]+)", line):
-                    values[name] = spice_number(value)
-    return values
+        return deck_parameters(handle.read())
 
 
 def expected_loop():
@@ -63,22 +49,8 @@ def expected_loop():
 
 def run_case(tmp_path, script_text, deck_edit=None):
     """Run the case with the given loop-gain script; return the exit code and figures."""
-    script = tmp_path / "loop_gain.ctl"
-    script.write_text(script_text)
-    with open(CASE) as handle:
-        deck = handle.read()
-    assert SOURCE_LINE in deck
-    deck = deck.replace(SOURCE_LINE, f"source {script}")
-    if deck_edit:
-        deck = deck_edit(deck)
-    path = tmp_path / "case.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)}
-    print(f"  exit {result.returncode}, figures {figures}")
-    return result.returncode, figures
+    returncode, figures, _ = spice_case.run_case(tmp_path, CASE, SCRIPT, script_text, deck_edit)
+    return returncode, figures
 
 
 def agrees(returncode, figures):

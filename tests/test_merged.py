@@ -55,3 +55,10 @@ def test_garbled_capacitor_fails(tmp_path):
     bad.write_text(open(MAGIC).read().replace("0.7f", "0.7zz"))
     with pytest.raises(subprocess.CalledProcessError):
         merge(tmp_path, bad)
+
+
+def test_empty_extraction_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt fanmash_vco\nC0 OUT VSS 1f\n.ends\n")
+    with pytest.raises(subprocess.CalledProcessError):
+        merge(tmp_path, empty)
