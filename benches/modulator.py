@@ -323,14 +323,17 @@ def linearity_sweep(core, code, split):
         state = float(np.mean(data["outp"][inside] - data["outn"][inside]))
         rings = [measure.frequency(data["time"], data[f"r{ring}"], core.vdd / 2, first, last,
                                    least_periods=2) for ring in "pn"]
+        # the quantizer's DFF and XOR see both edges only if each phase outlasts a CLK period
+        phase = min(measure.shortest_phase(data["time"], data[f"r{ring}"], core.vdd / 2, first,
+                                           last) for ring in "pn")
         progress(f"  {cycles:+3d} cycles: state {state:+.4f} V, rings {rings[0] / 1e6:.3f} "
-                 f"and {rings[1] / 1e6:.3f} MHz")
-        points.append((state, *rings))
+                 f"and {rings[1] / 1e6:.3f} MHz, shortest phase {phase * 1e9:.2f} ns")
+        points.append((state, *rings, phase))
     return np.array(points)
 
 
 def linearity_figures(points, level_unit):
-    states, ring_p, ring_n = points.T
+    states, ring_p, ring_n, phases = points.T
     units = states / level_unit
     figures = {f"state_units_{index}": value for index, value in enumerate(units)}
     figures["deviation_p_pct_span"] = measure.line_deviation_pct_span(units, ring_p)
@@ -340,6 +343,7 @@ def linearity_figures(points, level_unit):
     figures["deviation_pct_span"] = measure.line_deviation_pct_span(units, ring_p - ring_n)
     figures["fmin_mhz"] = float(min(ring_p.min(), ring_n.min())) / 1e6
     figures["fmax_mhz"] = float(max(ring_p.max(), ring_n.max())) / 1e6
+    figures["phase_min_ns"] = float(phases.min()) * 1e9
     figures["f0_p_mhz"] = float(ring_p[len(ring_p) // 2]) / 1e6
     figures["f0_n_mhz"] = float(ring_n[len(ring_n) // 2]) / 1e6
     slope = np.polyfit(units, ring_p - ring_n, 1)[0]

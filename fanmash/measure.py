@@ -34,6 +34,25 @@ def frequency(time, values, threshold, start, stop, least_periods=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def shortest_phase(time, values, threshold, start, stop):
+    """Shortest time the waveform stays above or below the threshold in [start, stop].
+
+    Only phases with both ends inside the window count. The DFF and XOR that
+    quantize a ring see both of its edges only while each phase is longer
+    than one sampling period.
+    """
+    time, values = _waveform(time, values)
+    above = values >= threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    crossings = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if crossings.size < 3:
+        raise ValueError(f"only {crossings.size} crossings between {start:.3g} and {stop:.3g} s")
+    return float(np.min(np.diff(crossings)))
+
+
 def sample_bits(time, values, threshold, instants):
     """Logic level of the waveform at each instant."""
     time, values = _waveform(time, values)

@@ -86,3 +86,37 @@ def test_running_since():
         measure.running_since(edges, 0.1, 12.0)
     with pytest.raises(ValueError):
         measure.running_since(edges[:1], 0.1, 0.05)
+
+
+def pulses(period, high, duration=2e-6, step=1e-11):
+    """Rail-to-rail pulse train with a given high time."""
+    time = np.arange(0, duration, step)
+    values = np.where(np.mod(time, period) < high, 1.8, 0.0)
+    return time, values
+
+
+@pytest.mark.parametrize("high, shortest", [(10e-9, 10e-9), (30e-9, 10e-9), (20e-9, 20e-9)])
+def test_shortest_phase_known(high, shortest):
+    # a 40 ns period: 10 ns high gives 10 ns, 30 ns high leaves 10 ns low
+    time, values = pulses(40e-9, high)
+    measured = measure.shortest_phase(time, values, 0.9, 0.1e-6, 1.9e-6)
+    assert measured == pytest.approx(shortest, abs=2e-11)
+
+
+def test_shortest_phase_not_halved_or_doubled():
+    time, values = square(20e6)
+    measured = measure.shortest_phase(time, values, 0.9, 0.1e-6, 1.9e-6)
+    assert measured == pytest.approx(25e-9, abs=2e-11)
+
+
+def test_shortest_phase_needs_crossings():
+    time, values = pulses(1e-6, 0.5e-6)
+    with pytest.raises(ValueError):
+        measure.shortest_phase(time, values, 0.9, 0.1e-6, 0.4e-6)
+
+
+def test_shortest_phase_garbled():
+    time, values = pulses(40e-9, 10e-9)
+    values[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.shortest_phase(time, values, 0.9, 0.1e-6, 1.9e-6)
