@@ -264,19 +264,28 @@ CI over its time bound
 DC mean moved negative
    In the CI run of e5b6ceb the 64-cycle DC mean read -1.30, -1.05 and -2.60% FS at +0.4 FS and
    -0.52, -1.38 and -1.41% FS at -0.4 FS at tt, ss_cold and ff_hot, against -0.57, -0.81, -0.57
-   and -0.11, -0.11, -0.27 in the CI run of af2e4a0, so ``dc_pos`` misses its +-2% FS limit at
-   ff_hot. Both polarities moved the same way, which points at an offset of about -1% FS rather
-   than a gain error; the stage-2 gain against the conversion unit stayed within +-0.26%.
-   Between the two runs the conversion step went from 200 to 500 ps (-0.4% FS at tt on its own,
-   above), the DAC gained its current filter and a low-threshold clamp, and the VCO became its
-   extraction with a 32-unit fixed trim. Scratch runs of ``benches/modulator.py dc_pos`` at
-   ff_hot on copies of that CI's netlists read -0.32% FS and a peak state of 1.23 units with the
-   DAC filter capacitors removed (lvt clamp kept), and +0.74% FS and 1.88 units with the filter
-   kept and the earlier standard clamp, against -2.60% FS and 1.88 units in CI. The filter's 2 ns
-   delay of the DAC current, which cured the calibration step's overshoot, raises the state's
-   excursions in conversion from about 1.2 to 1.9 units and leaves the DC mean swinging with
-   small changes. Not resolved: the filter must go, or move where conversion does not see it,
-   without bringing the overshoot back. Listed in ``signoff/pending``.
+   and -0.11, -0.11, -0.27 in the CI run of af2e4a0, so ``dc_pos`` missed its +-2% FS limit at
+   ff_hot. CI's own machine ran 5681223, whose netlists are the same, and read -3.49% FS for
+   ``dc_neg`` at ss_cold, so the figure moved by 2% FS with rounding alone. Scratch runs with
+   and without the DAC current filter had first been taken to blame the filter, but they differed
+   by no more than that.
+
+Ring edges lost by the quantizer
+   A scratch conversion at ff_hot (+0.4 FS, code 33, the CI netlists of e5b6ceb) read -2.60% FS,
+   as in CI. Regressing the state change of each fs2 interval on the DAC drive with a constant
+   gives the input as the first stage sees it, 0.31977 DAC units against 0.32, and recombining
+   with the simulated state in place of stage 2 gives -0.21% FS, so the error was in stage 2. Its
+   count rose by 0.07 to 0.14 per fs1 cycle and state unit, against 0.375. The restorer at each
+   ring's output is a latch set by node 1 rising and reset by node 2 rising, 0.6 of a period
+   later, through a PMOS of W 0.42 um and L 1.5 um that adds about 7 ns, so RP stayed high for
+   66, 74 and 81% of its period at 8.1, 19.8 and 30.7 MHz (extracted core, tt, VCO with V-to-I
+   alone). Its low phase fell to 6.3 ns against the 12.5 ns CLK, and the DFF and XOR missed 13%
+   of ring P's edges in a 14-cycle conversion at tt (8.2 ns shortest low phase, against 11.6 ns
+   with the schematic VCO, whose restorer nets carry less wiring). The calibration counts rising
+   edges on the analog waveform, so no row saw it. The linearity bench now prints the shortest
+   phase of either ring, held to one CLK period by ``ring_phase_shortest``, and read 4.34 ns at
+   -1.875 units and 12.0 ns at the centre with ``signoff sim`` at tt. The long records ran with
+   the same restorer, and their cancellation has not been rerun since.
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
