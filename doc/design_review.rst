@@ -249,3 +249,15 @@ was shown on a run, and the fix was checked on the bench that the last column na
        0.7% of the nominal one) gained at most 0.14 dB, so what is left is not the gain.
      - ``make long-record`` prints the cancellation at each corner; the model is listed as
        pending.
+   * - T11
+     - The recombined DC means moved by up to 2% FS between machines with the same netlists
+       (``dc_neg`` at ss_cold read -1.38% FS here and -3.49% FS on CI's machine). Stage 2 counted
+       0.07 to 0.14 per fs1 cycle and state unit against 0.375, because each ring's output stayed
+       high for about three quarters of its period and its low phase fell below the 12.5 ns CLK,
+       so the quantizer's DFF and XOR missed edges.
+     - serious
+     - Not mended yet. The restorer is a latch set by node 1 and reset by node 2 through a weak
+       PMOS. It must switch at the crossing of node 1 with the complement that nodes 2 and 5
+       bracket, which gives close to half a period at every frequency.
+     - ``ring_phase_shortest`` on ``linearity`` (``tests/test_measure.py`` for the measurement),
+       listed as pending with the DC rows.
