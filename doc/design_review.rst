@@ -256,8 +256,10 @@ was shown on a run, and the fix was checked on the bench that the last column na
        high for about three quarters of its period and its low phase fell below the 12.5 ns CLK,
        so the quantizer's DFF and XOR missed edges.
      - serious
-     - Not mended yet. The restorer is a latch set by node 1 and reset by node 2 through a weak
-       PMOS. It must switch at the crossing of node 1 with the complement that nodes 2 and 5
-       bracket, which gives close to half a period at every frequency.
-     - ``ring_phase_shortest`` on ``linearity`` (``tests/test_measure.py`` for the measurement),
-       listed as pending with the DC rows.
+     - The restorer was a latch set by node 1 and reset by node 2 through a weak PMOS. It is now
+       a comparator of node 1 against node 5 with a push-pull output, and the extracted core
+       holds each ring's output between 46.4 and 51.4% high from -1.9 to +1.9 units at the CI
+       corners and the two calibration crossings (VCO and V-to-I alone, outside the project's
+       benches).
+     - ``ring_phase_shortest`` on ``linearity`` at every corner (``tests/test_measure.py`` for the
+       measurement); the DC rows.

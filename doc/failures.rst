@@ -195,6 +195,19 @@ Centre frequency against temperature at the crossings
    tracking current is 1.4 to 1.7 times higher at ss than at ff. I0 is 7.8 uA from IBP plus 1.5
    times that current.
 
+Restorer duty cycle
+   The latch restorer set RP on node 1's rising edge and reset it on node 2's, which comes 0.6
+   of a period later and then waits about 7 ns for the weak PMOS. The extracted core's RP was
+   high 74% of the time at tt and 19.8 MHz, so near the top of the range the low phase fell
+   under the 12.5 ns of the 80 MHz quantizer and edges were lost. Comparing node 1 with the
+   mean of nodes 2 and 5 is no cure, because that crossing is itself 44% high, and a PMOS pair
+   with half devices on nodes 2 and 5 follows the lower of the two and gave 53%. Each restorer
+   is now a comparator of node 1 against node 5 alone (lvt PMOS inputs of W 2 um, a 7.5 uA tail
+   from MBD, mirrors to a push-pull output), whose own crossing is 52 to 54% high, and the slower
+   mirror edge pulls RP toward half at the top of the range. The extracted core gives 46.4 to
+   51.4% on RP and RN from -1.9 to +1.9 units at tt, ss_cold, ff_hot, ss at 125 C and ff at
+   -40 C, with every phase at least 14.1 ns, for 19 uA more supply current at tt.
+
 Whole core and benches
 ----------------------
 
@@ -284,8 +297,9 @@ Ring edges lost by the quantizer
    with the schematic VCO, whose restorer nets carry less wiring). The calibration counts rising
    edges on the analog waveform, so no row saw it. The linearity bench now prints the shortest
    phase of either ring, held to one CLK period by ``ring_phase_shortest``, and read 4.34 ns at
-   -1.875 units and 12.0 ns at the centre with ``signoff sim`` at tt. The long records ran with
-   the same restorer, and their cancellation has not been rerun since.
+   -1.875 units and 12.0 ns at the centre with ``signoff sim`` at tt. The restorer is now a
+   comparator (Restorer duty cycle, above). The long records ran with the former restorer, and
+   their cancellation has not been rerun since.
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz

@@ -87,9 +87,9 @@ proc track {chan side net} {
         } else {
             set track_y($key) [expr {$chan_top($chan) - 0.6 - $n * $pitch}]
         }
-        # leave a free track after each restorer net, because QA and QB switch in opposite
-        # directions and slowed ring N's restorer at ss_cold
-        if {[regexp {^(QA|QB|R|DX)[PN]$} $net]} { incr used($chan,$side) }
+        # leave a free track after each rail-to-rail restorer net, to keep its edges off the
+        # comparator's sense nodes
+        if {[regexp {^(CO|R)[PN]$} $net]} { incr used($chan,$side) }
     }
     return $track_y($key)
 }
@@ -169,7 +169,7 @@ proc mos {type x y w l nf drain gate source up down {lvt 0}} {
 # Split a device into the fewest fingers of at most 4 um on the grid
 # A mirror output takes its diode's finger width instead, because fingers of 2.5 um and 3.9 um
 # fall in different model bins, which slowed the extracted rings by about 11%.
-array set diode {MI0P MBD MI0N MBD}
+array set diode {MI0P MBD MI0N MBD KTP MBD KTN MBD}
 
 proc fingers {name} {
     global diode
@@ -402,20 +402,18 @@ proc trim_array {gate drain_p drain_n prefix bus far} {
 # Draw one ring with its load capacitors and level restorer inputs
 # Each stage is a PMOS over an NMOS with their drains on one bar, which runs on to the next
 # stage's gates and up through a via stack to its load capacitor over the PMOS. Node 1 comes
-# back on metal3 and node 2 goes on metal2 under the first stage to its restorer device, so no
-# two neighbouring nodes run side by side.
+# back on metal3. The restorer inputs on nodes 1 and 5 sit past the last stage in their own
+# well at VDDA, with node 5 on metal2 under the last stage.
 proc oscillator {s} {
     global row_y flipx dx
     set cap [w C${s}0]
     set pitch [expr {max(4.6, $cap + 0.9)}]
     set wn [finger RN${s}0]
     set wp [finger RP${s}0]
-    set wl [finger LNB$s]
     set yn [expr {$row_y(R2) + 1.6}]
     set ym [expr {$yn + $wn + 0.86}]
     set yp [expr {$yn + $wn + 1.72}]
-    set xl 15.0
-    set x0 [expr {$xl + 2.6}]
+    set x0 17.6
     set xa [expr {$x0 + 5 * $pitch}]
 
     # place the stages, each driving the gates to its right
@@ -442,10 +440,12 @@ proc oscillator {s} {
         rect m4 $x $ymim [expr {$x + $cap}] [expr {$ymim + $cap}]
     }
 
-    # place the restorer inputs at both ends
-    dev n LNB$s $xl $yn QB$s ${s}2 VSS C1 C2
-    dev n LNA$s $xa $yn QA$s ${s}1 VSS C1 C2
-    rect m1 [expr {$xa - 0.56}] [expr {$yn + [finger LNA$s] + 0.15}] [expr {$xa - 0.27}] [expr {$ym + 0.16}]
+    # place the restorer inputs in a well at VDDA, node 1 on the end of its bar
+    set xk [expr {[dev p KB$s $xa $yn XB$s ${s}1 TL$s C1 C2] + 1.6}]
+    set xw [expr {[dev p KA$s $xk $yn XA$s ${s}5 TL$s C1 C2] + 0.8}]
+    rect m1 [expr {$xa - 0.56}] [expr {$yn + [finger KB$s] + 0.15}] [expr {$xa - 0.27}] [expr {$ym + 0.16}]
+    ring n [expr {$xa - 1.5}] [expr {$yn - 1.6}] $xw [expr {$yn + 2.7}] VDDA [expr {$xw - 1.0}] $yn C2
+    set ::restorer_x $xw
 
     # bring node 1 back to the first stage on metal3 over the NMOS, clear of the bottom plate
     set x4 [expr {$x0 + 4 * $pitch}]
@@ -460,14 +460,15 @@ proc oscillator {s} {
     rect m1 [expr {$x0 - 0.575}] [expr {$yn + $wn + 0.15}] [expr {$x0 - 0.255}] [expr {$yn + $wn + 0.58}]
     rect via1 [expr {$x0 - 0.545}] [expr {$yg - 0.13}] [expr {$x0 - 0.285}] [expr {$yg + 0.13}]
 
-    # take node 2 under the first stage to its restorer device
-    set yb [expr {$yn + 1.0}]
-    set yl [expr {$yn + $wl + 0.365}]
-    rect m2 [expr {$x0 + 0.84}] [expr {$yb - 0.16}] [expr {$x0 + 1.16}] [expr {$ym + 0.16}]
-    rect m2 [expr {$xl - 0.575}] [expr {$yb - 0.16}] [expr {$x0 + 1.16}] [expr {$yb + 0.16}]
-    rect m2 [expr {$xl - 0.575}] [expr {$yb - 0.16}] [expr {$xl - 0.255}] [expr {$yl + 0.19}]
-    rect m1 [expr {$xl - 0.575}] [expr {$yn + $wl + 0.15}] [expr {$xl - 0.255}] [expr {$yn + $wl + 0.58}]
-    rect via1 [expr {$xl - 0.545}] [expr {$yl - 0.13}] [expr {$xl - 0.285}] [expr {$yl + 0.13}]
+    # take node 5 under the last stage to its restorer input
+    set xv [expr {$x4 - 1.0}]
+    set yq [expr {$yn + 0.6}]
+    set yl [expr {$yn + [finger KA$s] + 0.365}]
+    rect via1 [expr {$xv - 0.13}] [expr {$ym - 0.13}] [expr {$xv + 0.13}] [expr {$ym + 0.13}]
+    rect m2 [expr {$xv - 0.16}] [expr {$yq - 0.16}] [expr {$xv + 0.16}] [expr {$ym + 0.16}]
+    rect m2 [expr {$xv - 0.16}] [expr {$yq - 0.16}] [expr {$xk - 0.255}] [expr {$yq + 0.16}]
+    rect m2 [expr {$xk - 0.575}] [expr {$yq - 0.16}] [expr {$xk - 0.255}] [expr {$yl + 0.19}]
+    rect via1 [expr {$xk - 0.545}] [expr {$yl - 0.13}] [expr {$xk - 0.285}] [expr {$yl + 0.13}]
 
     # tap the PMOS well at the tail node and the substrate under the NMOS
     set xe [expr {$x4 + 3.45 + 0.3}]
@@ -479,12 +480,13 @@ proc oscillator {s} {
     rect mcon [expr {$x0 + 0.2}] [expr {$yt + 0.12}] [expr {$xe - 0.5}] [expr {$yt + 0.29}]
     rect m1 [expr {$x0 - 0.3}] [expr {$yp + $wp + 0.35}] $xe [expr {$yt + 0.41}]
     set yb [expr {$yn - 1.21}]
-    set xf [expr {$xa + 1.2}]
-    rect psd [expr {$xl - 0.6}] $yb $xf [expr {$yb + 0.41}]
-    rect psc [expr {$xl - 0.1}] [expr {$yb + 0.12}] [expr {$xf - 0.5}] [expr {$yb + 0.29}]
-    rect li [expr {$xl - 0.6}] [expr {$yb + 0.12}] $xf [expr {$yb + 0.29}]
-    rect mcon [expr {$xl - 0.1}] [expr {$yb + 0.12}] [expr {$xf - 0.5}] [expr {$yb + 0.29}]
-    rect m1 [expr {$xl - 0.6}] $yb $xf [expr {$yn - 0.35}]
+    set xs [expr {$x0 - 0.6}]
+    set xf [expr {$x4 + 2.3}]
+    rect psd $xs $yb $xf [expr {$yb + 0.41}]
+    rect psc [expr {$xs + 0.5}] [expr {$yb + 0.12}] [expr {$xf - 0.5}] [expr {$yb + 0.29}]
+    rect li $xs [expr {$yb + 0.12}] $xf [expr {$yb + 0.29}]
+    rect mcon [expr {$xs + 0.5}] [expr {$yb + 0.12}] [expr {$xf - 0.5}] [expr {$yb + 0.29}]
+    rect m1 $xs $yb $xf [expr {$yn - 0.35}]
 
     set ::plate [list [expr {$ymim - 0.3}] [expr {$ymim + $cap + 0.3}]]
     set ::caps_end [expr {$x4 + $cap + 0.3}]
@@ -502,10 +504,10 @@ proc side {s} {
     set x 15.0
     set x [expr {[dev p MI0$s $x $y $vr IBP VDDA CA C1] + 1.6}]
     set x [expr {[dev p MI0X$s $x $y $vr XD VDDA CA C1] + 1.6}]
-    set x [expr {[dev p LPA$s $x $y QA$s QB$s VDDA CA C1] + 1.6}]
-    set x [expr {[dev p LPB$s $x $y QB$s QA$s VDDA CA C1] + 1.6}]
-    set x [expr {[dev p BP$s $x $y R$s QA$s VDDA CA C1] + 1.6}]
-    set x [expr {[dev p DP$s $x $y DX$s QB$s VDDA CA C1] + 1.6}]
+    set x [expr {[dev p KT$s $x $y TL$s IBP VDDA CA C1] + 1.6}]
+    set x [expr {[dev p KDC$s $x $y XC$s XC$s VDDA CA C1] + 1.6}]
+    set x [expr {[dev p KMC$s $x $y CO$s XC$s VDDA CA C1] + 1.6}]
+    set x [expr {[dev p BP$s $x $y R$s CO$s VDDA CA C1] + 1.6}]
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {[dev p MTP$s$k $x $y TB$s$k TRIM$s$k VDDA CA C1] + 1.6}]
     }
@@ -516,8 +518,11 @@ proc side {s} {
     set x 15.0
     set x [expr {[dev n MND$s $x $y $nd $nd VSS C2 C3] + 1.6}]
     set x [expr {[dev n MNS$s $x $y $vr $nd VSS C2 C3] + 1.6}]
-    set x [expr {[dev n BN$s $x $y R$s QA$s VSS C2 C3] + 1.6}]
-    set x [expr {[dev n DN$s $x $y DX$s QB$s VSS C2 C3] + 1.6}]
+    set x [expr {[dev n KDA$s $x $y XA$s XA$s VSS C2 C3] + 1.6}]
+    set x [expr {[dev n KMA$s $x $y XC$s XA$s VSS C2 C3] + 1.6}]
+    set x [expr {[dev n KDB$s $x $y XB$s XB$s VSS C2 C3] + 1.6}]
+    set x [expr {[dev n KMB$s $x $y CO$s XB$s VSS C2 C3] + 1.6}]
+    set x [expr {[dev n BN$s $x $y R$s CO$s VSS C2 C3] + 1.6}]
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {[dev n MTN$s$k $x $y TB$s$k TRIM$s$k VSS C2 C3] + 1.6}]
     }
@@ -616,7 +621,7 @@ set shared {VSS VDDA IBP XD VT IINP IINN}
 set left {}
 foreach net [lsort [array names spans]] {
     if {[llength $spans($net)] < 2 || $net in $shared} continue
-    if {[regexp {^(VRP|NDP|RP|DXP|QAP|QBP|TBP[0-6]|TRIMP[0-6])$} $net]} { lappend left $net }
+    if {[regexp {^(VRP|NDP|TBP[0-6]|TRIMP[0-6])$} $net]} { lappend left $net }
 }
 array set spine_x {}
 set i 0
@@ -624,17 +629,20 @@ foreach net $shared {
     set spine_x($net) [expr {($i - 3) * 0.8}]
     incr i
 }
-# keep a quiet trim spine between the restorer's spines
-set quiet [lsearch -all -inline -regexp $left {^TRIMP}]
-set busy {}
-foreach net {QAP QBP RP DXP} {
-    lappend busy $net [lindex $quiet 0]
-    set quiet [lrange $quiet 1 end]
-}
-set left [concat $busy [lsearch -all -inline -not -regexp $left {^(QAP|QBP|RP|DXP|TRIMP[0-3])$}]]
 set i 0
 foreach net $left {
     set x [expr {$reach + 3.0 + $i * 0.8}]
+    incr i
+    set spine_x($net) -$x
+    set spine_x([string map {P N} $net]) $x
+}
+
+# stand the restorer's spines just past its inputs
+# Spines at the row ends put 24 to 37 fF on each comparator node, against 14 to 27 fF here,
+# and lengthened RN's high phase at tt to 56%.
+set i 0
+foreach net {XAP XBP TLP XCP COP RP} {
+    set x [expr {$restorer_x + 1.0 + $i * 0.8}]
     incr i
     set spine_x($net) -$x
     set spine_x([string map {P N} $net]) $x
