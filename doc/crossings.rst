@@ -186,6 +186,34 @@ the supply moved over 1.7 to 1.9 V, the gain moves by at most +0.23% at ``fast_c
 +0.798% at ``slow_hot``, which meets the project's +-0.8% supply row there with 0.002% to spare.
 The gain drifts -0.031%/K at ``fast_cold`` and -0.109%/K at ``slow_hot``.
 
+Restorer
+--------
+
+The ring outputs' restorer became a comparator on commit 21b1c87, after the runs above, which
+used the former latch. ``signoff sim crossings/fanmash_crossings.toml linearity --corner
+slow_hot,fast_cold --samples 0`` on that commit, with the VCO core extracted, kept codes 103 + 1/2
+and 25, and across -1.875 to +1.875 units read the values below. The block benches and the
+calibration with its samples were not rerun on the comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - slow_hot
+     - fast_cold
+   * - Shortest phase of either ring, ns (at least 12.5)
+     - 14.56
+     - 14.37
+   * - Slower ring's lowest frequency, MHz (at least 4)
+     - 5.26
+     - 5.79
+   * - Faster ring's highest frequency, MHz (at most 36)
+     - 33.79
+     - 33.49
+   * - Linearity of fP - fN, % of span (at most 1.5)
+     - 0.174
+     - 0.305
+
 Misses
 ------
 
