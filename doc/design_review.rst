@@ -260,6 +260,7 @@ was shown on a run, and the fix was checked on the bench that the last column na
        a comparator of node 1 against node 5 with a push-pull output, and the extracted core
        holds each ring's output between 46.4 and 51.4% high from -1.9 to +1.9 units at the CI
        corners and the two calibration crossings (VCO and V-to-I alone, outside the project's
-       benches).
+       benches). The DC means then read -1.22 to +0.50% FS at the CI corners and on the mismatch
+       samples (``signoff sim`` on commit 21b1c87).
      - ``ring_phase_shortest`` on ``linearity`` at every corner (``tests/test_measure.py`` for the
        measurement); the DC rows.

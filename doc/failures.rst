@@ -298,8 +298,14 @@ Ring edges lost by the quantizer
    edges on the analog waveform, so no row saw it. The linearity bench now prints the shortest
    phase of either ring, held to one CLK period by ``ring_phase_shortest``, and read 4.34 ns at
    -1.875 units and 12.0 ns at the centre with ``signoff sim`` at tt. The restorer is now a
-   comparator (Restorer duty cycle, above). The long records ran with the former restorer, and
-   their cancellation has not been rerun since.
+   comparator (Restorer duty cycle, above), and the same split of the ff_hot record on commit
+   21b1c87 counts 0.3726 per unit with 0.64 counts rms of residual phase. ``signoff sim`` of the
+   DC benches on that commit read -0.81, -1.22 and -1.22% FS at +0.4 FS and -0.27, +0.50 and
+   -0.60% FS at -0.4 FS at tt, ss_cold and ff_hot, and -0.81, -1.05 and -0.89% FS on the three
+   mismatch samples. Stage 2 fits best one to two CLK periods behind the state, and an ideal
+   run with stage 2 delayed by two periods spreads the 64-cycle mean to +-0.9% FS, against
+   +-0.5% without the delay; the recombination does not align the streams for that lag yet.
+   The long records ran with the former restorer and have not been rerun.
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
