@@ -35,73 +35,71 @@ spectrum is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit e5b6ceb in
+Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit 1ce37e2 in
 a clean clone (the `.ci/run` of that commit) and names the bench that printed it. The VCO core
 is its merged extraction in every bench that holds it, and every other block is its schematic.
 Mismatch rows draw fixed-seed samples at tt.
 
 | Row (limit) | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -1.30 | -1.05 | -2.60 |
-| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.52 | -1.38 | -1.41 |
-| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.40, +0.08, -1.05 |  |  |
-| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | -1.68 |  |  |
-| Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.66 |  |  |
-| Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | -0.09 | -0.24 | +0.37 |
-| The same, 5 mismatch samples (+-0.8%) | `calibration` | +0.18, -0.02, +0.35, +0.20, -0.09 |  |  |
-| Untrimmed gain error at code 64 (reported) | `calibration` | +10.9 | -19.1 | +48.5 |
-| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.024 | 0.016 | 0.037 |
+| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.73 | -0.97 | -1.30 |
+| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.27 | +0.66 | -0.60 |
+| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.81, -1.14, -0.89 |  |  |
+| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +0.30 |  |  |
+| Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.68 |  |  |
+| Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | -0.04 | -0.18 | +0.12 |
+| The same, 5 mismatch samples (+-0.8%) | `calibration` | -0.14, -0.14, +0.31, +0.19, -0.24 |  |  |
+| Untrimmed gain error at code 64 (reported) | `calibration` | +10.3 | -19.4 | +47.0 |
+| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.013 | 0.009 | 0.062 |
 | OTA phase margin (at least 55 deg) | `ota_loop` | 77.0 | 69.4 | 65.5 |
 | CMFB phase margin (at least 45 deg) | `ota_loop` | 80.7 | 84.7 | 77.1 |
 | Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 29.3 | 30.9 | 27.6 |
 | Start-up after a supply ramp (at most 5 us) | `startup` | 1.49 | 1.62 | 1.39 |
-| Gain over 1.7 to 1.9 V, code kept (+-0.8%, project) | `calibration` | -0.36 | +0.15 | -0.32 |
-| Level against the conversion unit (+-0.3%, project) | `calibration` | -0.02 | +0.04 | -0.14 |
-| The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.01, -0.05, -0.07, +0.05, -0.05 |  |  |
-| Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | -0.01 | -0.23 | +0.26 |
-| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | -0.03 | -0.26 | +0.27 |
-| Kept code (8 to 119, project) | `calibration` | 54 | 86 | 33 |
-| The same, 5 mismatch samples (8 to 119, project) | `calibration` | 55, 53, 52, 53, 53 |  |  |
-| Slower ring at -1.875 units (at least 4 MHz, project) | `linearity` | 5.13 | 6.27 | 6.18 |
-| Faster ring at +1.875 units (at most 36 MHz, project) | `linearity` | 33.4 | 34.4 | 34.3 |
+| Gain over 1.7 to 1.9 V, code kept (+-0.8%, project) | `calibration` | -0.40 | +0.36 | -0.71 |
+| Level against the conversion unit (+-0.3%, project) | `calibration` | -0.01 | +0.04 | -0.12 |
+| The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.03, +0.01, -0.06, +0.02, -0.05 |  |  |
+| Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | +0.02 | -0.19 | +0.01 |
+| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | -0.00 | -0.22 | +0.03 |
+| Kept code (8 to 119, project) | `calibration` | 55 | 87 | 33 |
+| The same, 5 mismatch samples (8 to 119, project) | `calibration` | 55, 54, 53, 54, 52 |  |  |
+| Slower ring at -1.875 units (at least 4 MHz, project) | `linearity` | 5.10 | 6.26 | 5.87 |
+| Faster ring at +1.875 units (at most 36 MHz, project) | `linearity` | 33.2 | 34.3 | 34.2 |
+| Shortest phase of a ring output (at least 12.5 ns, project) | `linearity` | 14.68 | 14.18 | 14.39 |
 | State overshoot after the drive (at most 10%, project) | `integrator_step` | 4.9 | 2.0 | 6.4 |
 | Settling to 0.1% after the drive (at most 60 ns, project) | `integrator_step` | 29.0 | 29.1 | 27.1 |
 
-The DC mean at +0.4 FS misses its +-2% FS limit at ff_hot (-2.60), so that CI run ended
-`SIGNOFF FAIL fanmash`; the row is now listed in `signoff/pending`. Both DC polarities moved by
-about -1% FS against the CI run of af2e4a0, while every stage-2 gain stayed within +-0.27% of the
-conversion unit, and the cause is not found yet (`doc/failures.rst`). Other figures of the same
-run: the kept codes are 54, 86 and 33 at tt, ss_cold and ff_hot, and the conversion unit is
-0.3874, 0.3162 and 0.4757 V. The state peaked at 1.80 to 1.88 units of that unit in the DC
-records. The crossings of the ranges, with the calibration on five mismatch samples at slow and
-hot and at fast and cold, are in `doc/crossings.rst`.
+That CI run ended `SIGNOFF OPEN fanmash`: every failing row is in `signoff/pending` (the model,
+the calibration logic and its flow). The kept codes are 55, 87 and 33 at tt, ss_cold and ff_hot,
+the conversion unit is 0.3874, 0.3162 and 0.4757 V, and the state peaked at 1.80 to 1.88 units in
+the DC records. The gain over supply at ff_hot (-0.71%) is the row with least margin. The DC
+means at +0.4 FS all read below zero, which fits stage 2 running one to two CLK periods behind
+the state while the recombination does not align for it yet (`doc/failures.rst`). The crossings
+of the ranges are in `doc/crossings.rst`.
 
-That CI run took 88 minutes of wall time on 8 cores, against an aim of 30 minutes and the
-75-minute bound set for this work, and 35453 s of bench CPU time (41237 s before the crossed
-search and the coarser conversion step). For its first 35 minutes one calibration run of the
-crossings shared the machine, and for its last 25 minutes three diagnostic DC runs ran beside it
-at low priority. The longest bench run was `dc_pos` on mismatch sample 1, 2201 s of CPU
-time; a whole-core DC or sine run takes 1788 to 2201 s, a calibration run 793 to 1518 s, a
-linearity run 1484 to 1530 s and a start-up run 678 to 786 s. The extracted VCO makes each
-whole-core run cost more than the schematic did, which took back most of what the search saved.
-CI prints the CPU time of every bench run and its own wall time.
+The same CI run took 82 minutes of wall time on 8 cores with the machine otherwise idle, against
+an aim of 30 minutes and the 75-minute bound set for this work, and 32998 s of bench CPU time.
+The longest bench run was `dc_pos` at ss_cold, 2232 s of CPU time; a whole-core DC or sine run
+takes 1593 to 2232 s, a calibration run 667 to 1631 s and a linearity run 1347 to 1557 s. CI
+prints the CPU time of every bench run and its own wall time.
 
 The drawn VCO core (`layout/fanmash_vco.tcl`) is DRC clean in the kit's KLayout deck and
 Magic's full rules and matches its schematic in LVS. `make layout` also writes its extraction
-with parallel devices merged (145 MOS and 10 MIM, against 2853 MOS in a flat extraction), which
-every bench that holds the VCO simulates; each ring node carries 10 to 13 fF of wiring.
-`signoff run signoff/vco.toml` ended `SIGNOFF OPEN vco` in the same CI: DRC, LVS, extraction and
-the planted layout fault pass, and the drawn row `vco_linearity_drawn` reads 0.040, 0.044 and
-0.066% of span. It stays open, because signoff holds a row to the schematic until every block of
-its bench is drawn, and the V-to-I that drives the core is not.
+with parallel devices merged (161 devices, against about 2850 MOS in a flat extraction), which
+every bench that holds the VCO simulates. Each ring's output comes from a comparator of ring
+node 1 against node 5, which holds it 46 to 51% high on the extracted core (a deck of the VCO and
+V-to-I alone, `doc/failures.rst`), so the quantizer's DFF and XOR see every edge. `signoff run signoff/vco.toml` ended `SIGNOFF OPEN vco` in the same CI: DRC, LVS,
+extraction and the planted layout fault pass, and the drawn row `vco_linearity_drawn` reads
+0.011, 0.049 and 0.059% of span on the schematic. It stays open, because signoff holds a row to
+the schematic until every block of its bench is drawn, and the V-to-I that drives the core is
+not.
 
 Outside CI, `make long-record` on commit 96dd53d (schematic, before the DAC filter) recorded 261
 fs1 cycles at +0.4 FS at each corner. Stage 2 cancelled 29.4, 27.3 and 28.0 dB of stage 1's
-in-band error at tt, ss_cold and ff_hot with the nominal coefficient, and the best-fit one (0.9986,
-0.9974 and 1.0070 times the nominal) gained at most 0.14 dB, so what is left is not the stage-2
-gain. The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the calibration logic
-and its flow, the datasheet and the remaining planted faults are not built yet. All of these
-stand in `signoff/pending` with their reasons.
+in-band error at tt, ss_cold and ff_hot with the nominal coefficient, and the best-fit one gained
+at most 0.14 dB. Those records ran with the former latch restorer, whose output lost ring edges,
+and have not been rerun. The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement),
+the calibration logic and its flow, the datasheet and the remaining planted faults are not built
+yet. All of these stand in `signoff/pending` with their reasons.
 
 ## Benches
 
