@@ -206,7 +206,9 @@ Restorer duty cycle
    from MBD, mirrors to a push-pull output), whose own crossing is 52 to 54% high, and the slower
    mirror edge pulls RP toward half at the top of the range. The extracted core gives 46.4 to
    51.4% on RP and RN from -1.9 to +1.9 units at tt, ss_cold, ff_hot, ss at 125 C and ff at
-   -40 C, with every phase at least 14.1 ns, for 19 uA more supply current at tt.
+   -40 C, with every phase at least 14.1 ns, for 19 uA more supply current at tt. These figures
+   come from a scratch deck of the VCO and V-to-I alone on the layout of commit 21b1c87, outside
+   the project's benches; ``linearity`` in CI reads the shortest phase on the whole path.
 
 Whole core and benches
 ----------------------

@@ -15,14 +15,20 @@ def _waveform(time, values):
     return time, values
 
 
-def rising_edges(time, values, threshold):
-    """Interpolated times where the waveform rises through the threshold."""
+def _crossings(time, values, threshold):
+    """Interpolated times of every threshold crossing, and whether each one rises."""
     time, values = _waveform(time, values)
     above = values >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
+    index = np.nonzero(above[:-1] != above[1:])[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = values[index], values[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), above[index + 1]
+
+
+def rising_edges(time, values, threshold):
+    """Interpolated times where the waveform rises through the threshold."""
+    crossings, rising = _crossings(time, values, threshold)
+    return crossings[rising]
 
 
 def frequency(time, values, threshold, start, stop, least_periods=2):
@@ -41,12 +47,7 @@ def shortest_phase(time, values, threshold, start, stop):
     quantize a ring see both of its edges only while each phase is longer
     than one sampling period.
     """
-    time, values = _waveform(time, values)
-    above = values >= threshold
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    crossings = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    crossings, _ = _crossings(time, values, threshold)
     crossings = crossings[(crossings >= start) & (crossings <= stop)]
     if crossings.size < 3:
         raise ValueError(f"only {crossings.size} crossings between {start:.3g} and {stop:.3g} s")
