@@ -4,10 +4,16 @@ import math
 
 BITS = 7
 TARGET = 12288          # 2 * G2 * 16384 counts between levels A and B
-FIXED_UNITS = 32        # r = (32 + code) / 86; used only to predict the first bracket
+# The trim's design is r = (32 + code) / 86. On the extracted core the counts
+# rise from code 0 as if the fixed part were 31.7 to 32.6 units (code 0
+# against the kept code in the searches of the runs of 21 December 2026), so
+# a prediction with 32 put the first crossed pair one code low in most of
+# them and cost a trial. The constant only steers the search: any value
+# returns the same code, and only the number of trials changes.
+PREDICTION_FIXED_UNITS = 32.3
 
 
-def search(measure, bits=BITS, target=TARGET, fixed=FIXED_UNITS):
+def search(measure, bits=BITS, target=TARGET, fixed=PREDICTION_FIXED_UNITS):
     """Run the calibration sequence on counted level differences, ring by ring.
 
     measure(code_p, code_n) runs one trial with ring P at code_p and ring N
@@ -65,7 +71,7 @@ def search(measure, bits=BITS, target=TARGET, fixed=FIXED_UNITS):
     return best[0], best[1], difference(best)
 
 
-def bracket(count, bits=BITS, target=TARGET, fixed=FIXED_UNITS):
+def bracket(count, bits=BITS, target=TARGET, fixed=PREDICTION_FIXED_UNITS):
     """Largest code whose count is at or below the target, from code 0 up.
 
     count(code) is C_A - C_B with both rings at the code. Each trial lies

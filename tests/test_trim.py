@@ -150,20 +150,37 @@ def test_search_keeps_a_neighbour_of_the_bracket():
         assert (code, split) in ((base, 0), (base, 1), (base + 1, 0))
 
 
-def test_search_is_short_on_the_design_line():
-    # three or four trials where the counts follow the trim's own r = (48 + code) / 86
-    fixed = trim.FIXED_UNITS
-    for gain in (0.7, 0.85, 1.0, 1.2, 1.6):
-        calls = []
+def trials_on_line(fixed, gain):
+    """Trials when each ring's part follows r = (fixed + code) / 86 at this gain."""
+    calls = []
 
-        def measure(code_p, code_n, gain=gain):
-            calls.append(1)
-            scale = trim.TARGET * gain / (2 * (fixed + 38))
-            return round(scale * (fixed + code_p)), round(scale * (fixed + code_n))
+    def measure(code_p, code_n):
+        calls.append(1)
+        scale = trim.TARGET * gain / (2 * (fixed + 38))
+        return round(scale * (fixed + code_p)), round(scale * (fixed + code_n))
 
-        trim.search(measure)
-        print(f"gain {gain}: {len(calls)} trials")
-        assert len(calls) <= 4
+    trim.search(measure)
+    return len(calls)
+
+
+def test_search_is_short_near_the_prediction():
+    # counts as if the fixed part were 32.1 to 32.3 units, as on the extracted
+    # core at the three CI corners: the crossed pair after the first trial
+    # closes the bracket in most cases, and one more trial always does
+    counts = [trials_on_line(fixed, gain) for fixed in np.arange(32.1, 32.31, 0.05)
+              for gain in np.linspace(0.45, 1.9, 30)]
+    print(f"trials: {np.bincount(counts)[3:]} for 3 and 4")
+    assert max(counts) <= 4
+    assert np.mean(np.array(counts) == 3) >= 0.8
+
+
+def test_search_is_short_over_the_seen_spread():
+    # 31.6 to 32.7 units, the spread seen under mismatch and at the crossings
+    counts = [trials_on_line(fixed, gain) for fixed in np.arange(31.6, 32.75, 0.1)
+              for gain in np.linspace(0.45, 1.9, 30)]
+    print(f"trials: {np.bincount(counts)[3:]} for 3, 4 and 5")
+    assert max(counts) <= 5
+    assert np.median(counts) == 3
 
 
 def test_first_trial_is_lowest_gain():
