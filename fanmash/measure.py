@@ -54,6 +54,30 @@ def shortest_phase(time, values, threshold, start, stop):
     return float(np.min(np.diff(crossings)))
 
 
+def missed_edges(time, values, threshold, instants, bits):
+    """Crossings of the waveform that a sampled XOR stream does not show.
+
+    bits[k] is the XOR of the waveform's levels sampled at instants[k] and
+    instants[k + 1], so while every phase outlasts one sampling period the
+    stream has a one for each crossing between the first and last instant.
+    A phase shorter than that hides two crossings; a crossing inside a
+    flop's aperture at either end may count on the other side.
+    """
+    instants = np.asarray(instants, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if instants.ndim != 1 or bits.ndim != 1 or instants.size != bits.size + 1 or bits.size == 0:
+        raise ValueError("need one more instant than bits")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise ValueError("bits outside 0 and 1")
+    if np.any(np.diff(instants) <= 0):
+        raise ValueError("instants are not rising")
+    crossings, _ = _crossings(time, values, threshold)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError("instants outside the waveform")
+    inside = np.count_nonzero((crossings > instants[0]) & (crossings <= instants[-1]))
+    return int(inside - np.sum(bits))
+
+
 def sample_bits(time, values, threshold, instants):
     """Logic level of the waveform at each instant."""
     time, values = _waveform(time, values)

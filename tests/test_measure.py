@@ -120,3 +120,49 @@ def test_shortest_phase_garbled():
     values[100] = np.nan
     with pytest.raises(ValueError):
         measure.shortest_phase(time, values, 0.9, 0.1e-6, 1.9e-6)
+
+
+def xor_stream(time, values, instants):
+    """What a DFF and XOR give: the change of the sampled level in each interval."""
+    levels = measure.sample_bits(time, values, 0.9, instants)
+    return np.abs(np.diff(levels))
+
+
+def test_missed_edges_none_when_phases_are_long():
+    # 20 MHz sampled at 80 MHz: 72 crossings in 1.8 us, every one in the stream
+    time, values = square(20e6)
+    instants = 0.1e-6 + 3e-9 + np.arange(145) * 12.5e-9
+    bits = xor_stream(time, values, instants)
+    assert np.sum(bits) == 72
+    assert measure.missed_edges(time, values, 0.9, instants, bits) == 0
+
+
+def test_missed_edges_counts_short_phases():
+    # 10 ns high in 40 ns, sampled every 12.5 ns: some pulses fall between samples
+    time, values = pulses(40e-9, 10e-9)
+    instants = 0.1e-6 + 3e-9 + np.arange(145) * 12.5e-9
+    bits = xor_stream(time, values, instants)
+    missed = measure.missed_edges(time, values, 0.9, instants, bits)
+    hidden = 0
+    for start in np.arange(0, 2e-6, 40e-9):
+        # a pulse with no sampling instant inside it hides both of its edges
+        if start > instants[0] and start + 10e-9 <= instants[-1]:
+            hidden += 2 * (not np.any((instants >= start) & (instants < start + 10e-9)))
+    assert hidden > 0
+    assert missed == hidden
+
+
+def test_missed_edges_garbled():
+    time, values = square(20e6)
+    instants = 0.1e-6 + 3e-9 + np.arange(145) * 12.5e-9
+    bits = xor_stream(time, values, instants)
+    with pytest.raises(ValueError):
+        measure.missed_edges(time, values, 0.9, instants, bits[:-1])
+    with pytest.raises(ValueError):
+        measure.missed_edges(time, values, 0.9, instants, 2 * bits)
+    with pytest.raises(ValueError):
+        measure.missed_edges(time, values, 0.9, instants[::-1], bits)
+    values = values.copy()
+    values[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.missed_edges(time, values, 0.9, instants, bits)
