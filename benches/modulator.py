@@ -213,8 +213,11 @@ class Core:
         nodes = [self.probes.get(name, name) for name in saves]
         self.session.command("destroy all")
         self.session.command("save " + " ".join(nodes))
+        started = time.process_time()
         self.session.command(f"tran 20p {stop:.6g} 0 {max_step or MAX_STEP}")
         self.runs += 1
+        progress(f"  transient {self.runs}: {stop * 1e6:.3f} us in "
+                 f"{time.process_time() - started:.1f} s of CPU time")
         data = {name: self.session.vector(node) for name, node in zip(saves, nodes)}
         data["time"] = self.session.vector("time")
         return data
@@ -369,18 +372,21 @@ def search(core):
     return code, split, difference, held
 
 
-def conversion_run(core, differential, frequency, fs1_cycles):
-    """Run conversion and return the three streams, one value per fs2 interval."""
-    warmup = 4
-    first = 7 + FS1_EDGES * warmup
+def conversion_run(core, differential, frequency, fs1_cycles, edges=True):
+    """Run conversion and return the three streams, one value per fs2 interval.
+
+    With edges, also the largest difference, either ring, between the ring
+    output's crossings and the ones of its XOR stream over the record.
+    """
+    first = 7 + FS1_EDGES * CONVERSION_WARMUP
     intervals = FS1_EDGES * fs1_cycles + 22
     events = {"rst_n": [(mid(0), 1)], "int_rst": [(0, 1), (mid(3), 0)],
               "mode_conv": [(0, 1)], "in_en": [(0, 1)]}
     core.set_controls(events)
     core.set_input(differential, frequency)
     stop = edge(first + intervals + 1) + 1e-9
-    data = core.transient(stop, ["y1", "y2p", "y2n", "outp", "outn", "i(vdda)", "i(vddd)"],
-                          COARSE_STEP)
+    saves = ["y1", "y2p", "y2n", "outp", "outn", "i(vdda)", "i(vddd)"]
+    data = core.transient(stop, saves + (["rp", "rn"] if edges else []), COARSE_STEP)
 
     # y1 and the XOR bits describe the interval that ends at the sampling edge
     ends = edge(np.arange(first + 1, first + intervals + 1))
@@ -396,8 +402,16 @@ def conversion_run(core, differential, frequency, fs1_cycles):
     state = data["outp"][window] - data["outn"][window]
 
     # the DAC drives against the decision
-    states = interval_states(core, data, np.concatenate([[ends[0] - CLOCK_PERIOD], ends]))
-    return y1, y2p, y2n, idd, float(np.max(np.abs(state))), states, -y1
+    bounds = np.concatenate([[ends[0] - CLOCK_PERIOD], ends])
+    states = interval_states(core, data, bounds)
+
+    # each XOR bit reports the ring's sampled change over one interval, so a
+    # phase shorter than a CLK period loses two crossings
+    missed = None
+    if edges:
+        missed = max((measure.missed_edges(data["time"], data[ring], core.vdd / 2, bounds, bits)
+                      for ring, bits in (("rp", y2p), ("rn", y2n))), key=abs)
+    return y1, y2p, y2n, idd, float(np.max(np.abs(state))), states, -y1, missed
 
 
 def interval_states(core, data, starts):
@@ -497,6 +511,14 @@ def calibration_figures(core, code, split, difference, states, sampled):
     return figures
 
 
+# The DC and sine figures read the last 64 of 67 decimated outputs, after 4
+# fs1 periods of warm-up. Until the recombination aligns the streams for
+# stage 2's lag of one to two CLK periods, the 64-cycle DC mean moves with
+# where the record is cut: 2 periods of warm-up and 65 recorded moved it from
+# -0.73 (CI run of 1ce37e2) to +0.52% FS at tt with the same code 55 (doc/failures.rst), so the
+# record stays where the figures of the earlier runs were taken.
+CONVERSION_WARMUP = 4
+CONVERSION_PERIODS = 67
 RAMP = 1e-6
 # long record outside CI: 261 fs1 cycles resolve the band in 4 bins or more
 LONG_PERIODS = 261
@@ -576,10 +598,10 @@ def main():
 
     level_fs = {"dc_pos": 0.4, "dc_neg": -0.4, "sine": 0.4, "long_record": 0.4}[args.bench]
     frequency = 10e6 / 64 if args.bench == "sine" else 0.0
-    periods = LONG_PERIODS if args.bench == "long_record" else 67
+    periods = LONG_PERIODS if args.bench == "long_record" else CONVERSION_PERIODS
     progress(f"conversion at {level_fs:+.2f} FS for {periods} fs1 cycles")
-    y1, y2p, y2n, idd, swing, record, drive = conversion_run(
-        core, level_fs * FULL_SCALE_V, frequency, periods)
+    y1, y2p, y2n, idd, swing, record, drive, missed = conversion_run(
+        core, level_fs * FULL_SCALE_V, frequency, periods, edges=not sampled)
     decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n))
 
     figures = {"trim_code": code, "trim_split": split,
@@ -601,6 +623,7 @@ def main():
         figures["density"] = float(np.mean(y2p[-512:]) - np.mean(y2n[-512:]))
         figures["y1_mean"] = float(np.mean(y1[-512:]))
     if not sampled:
+        figures["xor_missed_edges"] = missed
         figures["idd_ma"] = idd * 1e3
         figures["swing_peak_units"] = swing / figures["conversion_unit_v"]
     report(figures, core, started)

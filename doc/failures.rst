@@ -309,6 +309,17 @@ Ring edges lost by the quantizer
    +-0.5% without the delay; the recombination does not align the streams for that lag yet.
    The long records ran with the former restorer and have not been rerun.
 
+DC mean against the record's cut
+   To shorten CI, a ``dc_pos`` run at tt on commit 6d4b278, with the bench edited to warm up for
+   2 fs1 periods and record 65 (in place of 4 and 67) read +0.52% FS, against -0.73% FS in the CI
+   run of 1ce37e2, with the same code 55. Only the cut of the record moved, 16 CLK periods
+   earlier at its start and 32 at its end, so the mean follows the state at the record's ends, as the
+   ideal run with stage 2 two periods late predicts. The record is back at 4 and 67 periods, so
+   the DC figures stay comparable with the earlier runs, and the cause stays open until the
+   recombination aligns the streams for stage 2's lag. The same run read
+   ``xor_missed_edges = 0``: every crossing of either ring's output in the record shows in its
+   XOR stream (rows ``stage2_edges_pos`` and ``stage2_edges_neg``).
+
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
    at -1.875 units, and stopped. The sweep window is 36 CLK cycles, enough for two rising edges
