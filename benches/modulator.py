@@ -40,6 +40,11 @@ SETTLE_EDGES = 6
 WINDOW_EDGES = 26
 # the untrimmed trial at code 64 runs a ring down to about 5 MHz at ff_hot
 UNTRIMMED_WINDOW_EDGES = 64
+# The search's first trial, both rings at code 0, only predicts the code. Its
+# gain is 24 to 56% of the target's (slow_hot to fast_cold), so at the levels
+# each ring runs within 1.8 to 4.2 MHz of its centre of about 20 MHz, and 20
+# cycles hold three periods of a ring down to 12 MHz.
+PREDICTION_WINDOW_EDGES = 20
 
 
 def edge(k):
@@ -362,7 +367,8 @@ def search(core):
     held = {}
 
     def measure_codes(code_p, code_n):
-        difference, states, parts = calibration_run(core, code_p, code_n)
+        window = PREDICTION_WINDOW_EDGES if code_p == code_n == 0 else WINDOW_EDGES
+        difference, states, parts = calibration_run(core, code_p, code_n, window)
         progress(f"  codes {code_p}/{code_n}: C_A - C_B = {difference} ({parts[0]} + "
                  f"{parts[1]}), levels {states['a']:+.5f} and {states['b']:+.5f} V")
         held.update(states)
@@ -421,7 +427,8 @@ def interval_states(core, data, starts):
 
 
 RECORD_LEVEL_FS = 0.25
-RECORD_PERIODS = 24
+# 120 intervals after the first period, for 17 unknowns of the regression
+RECORD_PERIODS = 16
 
 
 def conversion_record(core, periods=RECORD_PERIODS):
