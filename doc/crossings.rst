@@ -41,9 +41,11 @@ fixed-seed mismatch samples, at slow and hot and at fast and cold.
      - 125 C
      - high
 
-The block benches below ran on commit 3af2473 and ``vco_sweep`` on commit 3156242, each with
-``signoff sim crossings/fanmash_crossings.toml BENCH --corner CROSSING --samples 0``. The VCO
-core is its merged extraction, every other block its schematic.
+The block benches below ran on commit 348f517, with the comparator restorer, as the first
+command of ``make crossings`` (``signoff sim crossings/fanmash_crossings.toml ota_loop
+integrator_step level_edge comparator dac bias vco_sweep --corner slow_hot,fast_hot_low,
+fast_cold,slow_rc_low,fast_rc_high --samples 0``, run with ``-j 1``). The VCO core is its merged
+extraction, every other block its schematic.
 
 Block benches
 -------------
@@ -112,31 +114,34 @@ Block benches
      - 10.08
      - 10.10
    * - ``vco_sweep`` f0_mhz at code 64
-     - 20.5
-     - 21.2
-     - 20.1
+     - 20.3
+     - 20.9
+     - 20.0
      - 22.1
-     - 20.1
+     - 19.9
    * - ``vco_sweep`` fmin_mhz and fmax_mhz across +-1.875 units at code 64
-     - 10.8, 29.5
-     - 8.9, 32.2
-     - 7.6, 31.8
+     - 10.7, 29.2
+     - 8.8, 31.8
+     - 7.5, 31.7
      - 10.3, 33.2
-     - 9.8, 29.6
+     - 9.7, 29.3
    * - ``vco_sweep`` deviation_diff_pct_span (at most 1.5)
-     - 0.036
-     - 0.068
-     - 0.041
-     - 0.063
-     - 0.047
+     - 0.037
+     - 0.062
+     - 0.034
+     - 0.052
+     - 0.051
    * - ``vco_sweep`` VCO and V-to-I current, uA
-     - 142.5, 20.1
-     - 152.0, 20.1
-     - 147.5, 20.1
-     - 145.1, 20.0
-     - 159.8, 20.2
+     - 162.5, 20.1
+     - 167.7, 20.1
+     - 164.9, 20.1
+     - 164.6, 20.0
+     - 172.3, 20.2
 
-Every block bench meets its row at every crossing. The DAC's edge charge is within its 0.1%
+Every block bench meets its row at every crossing. The OTA, integrator, DAC, comparator and bias
+figures are those of the earlier runs on commits 3af2473 and 3156242 to the digits shown, since
+none of those blocks changed; the VCO draws 12 to 20 uA more with the comparator restorer, and
+its centre moved by under 2%. The DAC's edge charge is within its 0.1%
 design target except at the two hot crossings at 1.7 V (0.13 and 0.11%); the calibration rows
 below show what it leaves in the level. ``noise`` (not in this list) finds no operating point at
 ``fast_rc_high``.
@@ -145,11 +150,22 @@ Calibration
 -----------
 
 The calibration bench ran at ``slow_hot`` and ``fast_cold``, nominal and on five fixed-seed
-mismatch samples each, on commit 3156242 with the VCO core extracted (``signoff sim
-crossings/fanmash_crossings.toml calibration --corner slow_hot,fast_cold --samples 5``). Every run
-trimmed to its target, every count was taken with both rings below fs2/2 and with two whole ring
-periods in its window, and no run stopped. The untrimmed trial at code 64 ran at +69% gain at
-``fast_cold`` and -28% at ``slow_hot`` without folding or stopping.
+mismatch samples each, on commit 348f517 with the comparator restorer and the VCO core
+extracted (``signoff sim crossings/fanmash_crossings.toml calibration --corner
+slow_hot,fast_cold --samples 5``, the second command of ``make crossings``, run with ``-j 4``
+beside other runs). Every search trimmed to its target, every count was taken with both rings
+below fs2/2 and with two whole ring periods in its window, and no ring stopped. The untrimmed
+trial at code 64 ran at +68.9% gain at ``fast_cold`` and -28.7% at ``slow_hot`` without folding
+or stopping.
+
+``fast_cold`` sample 4 did not finish: at every trial ngspice's gmin and source stepping failed
+to find the operating point and its transient op found it slowly, so the run passed the bench's
+60-minute time-out during the conversion record, after its search had kept code 24 with C_A -
+C_B = 12290 (+0.02%). A rerun of ``fast_cold`` alone (``--out`` a folder of its own) gave
+samples 1 to 3 the same figures to the digits below and was stopped in sample 4 for the CI run.
+Sample 5 met the same failure in one trial of the first run, which is why it took 2074 s. The
+operating point is fragile here as at ``fast_rc_high`` (``noise``, listed in
+``signoff/pending``); a ``.nodeset`` on the DAC's phase logic would remove the fragility.
 
 .. list-table::
    :header-rows: 1
@@ -158,42 +174,42 @@ periods in its window, and no run stopped. The untrimmed trial at code 64 ran at
      - Kept code
      - Level against unit, % (+-0.3)
      - Stage-2 gain, % (+-0.8)
-     - CPU time, s
+     - Trials, CPU time
    * - slow_hot
-     - 102
-     - -0.05
-     - +0.06
-     - 1435
+     - 103 + 1/2
+     - -0.02
+     - +0.20
+     - 5, 1644 s
    * - slow_hot, samples 1 to 5
-     - 102 + 1/2, 100, 99, 100 + 1/2, 100 + 1/2
-     - +0.08, -0.05, -0.01, +0.10, +0.01
-     - -0.21, +0.11, +0.07, -0.14, +0.15
-     - 756 to 907
+     - 103 + 1/2, 101 + 1/2, 100, 101 + 1/2, 100
+     - +0.00, -0.02, +0.02, +0.11, -0.03
+     - +0.02, -0.09, -0.07, -0.29, +0.13
+     - 4, 3, 5, 5, 4; 668 to 912 s
    * - fast_cold
      - 25
-     - -0.07
-     - +0.47
-     - 2076
+     - -0.04
+     - +0.15
+     - 3, 2153 s
    * - fast_cold, samples 1 to 5
-     - 25, 23 + 1/2, 23, 24, 24
-     - -0.07, -0.07, -0.09, -0.04, -0.07
-     - +0.03, +0.09, +0.52, +0.39, +0.36
-     - 1005 to 2762
+     - 25 + 1/2, 24 + 1/2, 23, 24, 23
+     - -0.08, -0.05, -0.07, not reached, -0.07
+     - +0.51, +0.28, -0.12, not reached, +0.21
+     - 3 each; 987 to 2074 s, sample 4 timed out
 
-The kept codes stay 17 to 20 codes inside the upper end of the project's 8 to 119 headroom row
-at ``slow_hot`` and 15 to 17 codes above its lower end at ``fast_cold``. With the code kept and
-the supply moved over 1.7 to 1.9 V, the gain moves by at most +0.23% at ``fast_cold`` and
-+0.798% at ``slow_hot``, which meets the project's +-0.8% supply row there with 0.002% to spare.
-The gain drifts -0.031%/K at ``fast_cold`` and -0.109%/K at ``slow_hot``.
+The kept codes leave 15 codes to the upper end of the project's 8 to 119 headroom row at
+``slow_hot`` (103 + 1/2, with ring N at 104) and 15 above its lower end at ``fast_cold``. With
+the code kept and the supply moved over 1.7 to 1.9 V, the gain moves to -0.59% at ``fast_cold``
+and to +1.06% at ``slow_hot`` (at 1.9 V, against +0.80% with the former restorer), which misses
+the project's +-0.8% supply row at that crossing; the CI corners meet it. It stands in
+``signoff/pending`` under ``crossings``. The gain drifts -0.033%/K at ``fast_cold`` and
+-0.115%/K at ``slow_hot``.
 
 Restorer
 --------
 
-The ring outputs' restorer became a comparator on commit 21b1c87, after the runs above, which
-used the former latch. ``signoff sim crossings/fanmash_crossings.toml linearity --corner
+The ring outputs' restorer became a comparator on commit 21b1c87. ``signoff sim crossings/fanmash_crossings.toml linearity --corner
 slow_hot,fast_cold --samples 0`` on that commit, with the VCO core extracted, kept codes 103 + 1/2
-and 25, and across -1.875 to +1.875 units read the values below. The block benches and the
-calibration with its samples were not rerun on the comparator.
+and 25, and across -1.875 to +1.875 units read the values below.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +234,6 @@ Misses
 ------
 
 The ``noise`` bench finds no DC operating point at ``fast_rc_high``, before and after the DAC
-change, so the stage-1 noise is not known at that crossing; it is listed in
-``signoff/pending`` under ``crossings``. The long conversion records (``make long-record``, commit
-96dd53d, schematic) are in the README.
+change, so the stage-1 noise is not known at that crossing, and the supply row misses at
+``slow_hot`` (Calibration, above); both are listed in ``signoff/pending`` under ``crossings``.
+The long conversion records (``make long-record``, commit 348f517) are in the README.

@@ -218,9 +218,13 @@ was shown on a run, and the fix was checked on the bench that the last column na
      - serious
      - The search brackets the code from code 0 upward and returns the binary search's code
        wherever the count rises with the code. It counts each ring's part of C_A - C_B and
-       crosses the rings over c and c + 1, so it closes in three or four trials instead of nine.
-       Conversion and start-up run at a 500 ps step limit. Mismatch samples compute only the
-       figures that their rows read. Every bench prints its CPU time.
+       crosses the rings over c and c + 1, so it closes in three to five trials instead of nine;
+       its prediction follows the extracted core's counts, which closes most searches in three,
+       and its first trial counts over 20 cycles. Conversion and start-up run at a 500 ps step
+       limit, and the calibration's conversion record lasts 16 fs1 periods. Mismatch samples
+       compute only the figures that their rows read. Every bench and every transient prints its
+       CPU time, and CI runs the vco configuration beside fanmash. With the VCO core extracted,
+       CI took 82 minutes in the run of 1ce37e2; the README gives the figure of the latest run.
      - ``tests/test_trim.py`` (2000 rising curves against the binary search, crossed trials and
        the half step); the CI log, which prints each bench's CPU time and its own wall time.
    * - T8
@@ -262,5 +266,7 @@ was shown on a run, and the fix was checked on the bench that the last column na
        corners and the two calibration crossings (VCO and V-to-I alone, outside the project's
        benches). The DC means then read -1.22 to +0.50% FS at the CI corners and on the mismatch
        samples (``signoff sim`` on commit 21b1c87).
-     - ``ring_phase_shortest`` on ``linearity`` at every corner (``tests/test_measure.py`` for the
-       measurement); the DC rows.
+     - ``ring_phase_shortest`` on ``linearity`` at every corner, and ``stage2_edges_pos`` and
+       ``stage2_edges_neg``, which count the crossings of each ring output that its XOR stream
+       does not show in the DC records (``tests/test_measure.py`` for both measurements); the DC
+       rows.

@@ -307,7 +307,7 @@ Ring edges lost by the quantizer
    mismatch samples. Stage 2 fits best one to two CLK periods behind the state, and an ideal
    run with stage 2 delayed by two periods spreads the 64-cycle mean to +-0.9% FS, against
    +-0.5% without the delay; the recombination does not align the streams for that lag yet.
-   The long records ran with the former restorer and have not been rerun.
+   The long records were rerun on the comparator (Stage-2 cancellation in the long records).
 
 DC mean against the record's cut
    To shorten CI, a ``dc_pos`` run at tt on commit 6d4b278, with the bench edited to warm up for
@@ -319,6 +319,16 @@ DC mean against the record's cut
    recombination aligns the streams for stage 2's lag. The same run read
    ``xor_missed_edges = 0``: every crossing of either ring's output in the record shows in its
    XOR stream (rows ``stage2_edges_pos`` and ``stage2_edges_neg``).
+
+Stage-2 cancellation in the long records
+   ``make long-record`` on commit 348f517 (261 fs1 cycles at +0.4 FS, extracted VCO core) found
+   stage 2 cancelling 25.6, 18.3 and 25.1 dB of stage 1's in-band error at tt, ss_cold and
+   ff_hot, against 50.7 dB from the ideal model on the same record. The best-fit coefficient
+   moved it by at most 0.02 dB, so the stage-2 gain is right and the residual is in time: the
+   ideal model with the XOR streams one and two CLK periods late gives 37.0 and 30.5 dB (scratch
+   runs). The fix is to align the streams in the recombination for the measured lag from DAC
+   edge to ring frequency, which the model needs as well; it is not built yet, and the lag was
+   not fitted on these records, whose streams the bench does not keep.
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz

@@ -93,13 +93,18 @@ extraction and the planted layout fault pass, and the drawn row `vco_linearity_d
 the schematic until every block of its bench is drawn, and the V-to-I that drives the core is
 not.
 
-Outside CI, `make long-record` on commit 96dd53d (schematic, before the DAC filter) recorded 261
-fs1 cycles at +0.4 FS at each corner. Stage 2 cancelled 29.4, 27.3 and 28.0 dB of stage 1's
-in-band error at tt, ss_cold and ff_hot with the nominal coefficient, and the best-fit one gained
-at most 0.14 dB. Those records ran with the former latch restorer, whose output lost ring edges,
-and have not been rerun. The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement),
-the calibration logic and its flow, the datasheet and the remaining planted faults are not built
-yet. All of these stand in `signoff/pending` with their reasons.
+Outside CI, `make long-record` on commit 348f517 (extracted VCO core with the comparator
+restorer, every other block its schematic) recorded 261 fs1 cycles at +0.4 FS at each corner.
+Stage 2 cancelled 25.6, 18.3 and 25.1 dB of stage 1's in-band error at tt, ss_cold and ff_hot
+with the nominal coefficient, and the best-fit coefficient (0.998, 0.992 and 0.997 of nominal)
+gained at most 0.02 dB, so the residual is not a gain error. The ideal model gives 50.7 dB on the
+same record length, and 37.0 and 30.5 dB with stage 2 one and two CLK periods late (scratch runs
+of `fanmash/ideal.py` with the XOR streams delayed), so the residual fits stage 2's lag, which the recombination does not align
+for yet (`doc/failures.rst`); that was not tested on the transistor records. The earlier records
+(commit 96dd53d, 27 to 29 dB) ran with the former latch restorer, which lost ring edges.
+
+The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the calibration logic and
+its flow, the datasheet and the remaining planted faults are not built yet. All of these stand in `signoff/pending` with their reasons.
 
 ## Benches
 
@@ -107,7 +112,7 @@ yet. All of these stand in `signoff/pending` with their reasons.
 |---|---|---|
 | `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
 | `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs` |
-| `calibration` | feedback and ring path | trim search, then a conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side |
+| `calibration` | feedback and ring path | trim search, then a 16-period conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side |
 | `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz` |
 | `startup` | whole core | supplies and references ramp from zero in 1 us: `settle_us` until the integrator common mode is within 20 mV of VCM and both rings run |
 | `ota_loop` | integrator with its DAC, attenuator and V-to-I, comparator and bias | differential and CMFB loop phase margins by double injection |
@@ -118,7 +123,8 @@ yet. All of these stand in `signoff/pending` with their reasons.
 The trim search runs the calibration's own sequence on counted level differences. Each trial
 resets the integrator for 8 CLK cycles, drives the DAC up (level A) or down (level B) for
 exactly one fs1 period with Rcal closed, clamps the DAC for one CLK cycle and holds. The counts
-are taken from the ring edges in a 26-cycle window that opens 75 ns into hold, and are scaled to
+are taken from the ring edges in a 26-cycle window (20 cycles in the first trial, which only
+predicts) that opens 75 ns into hold, and are scaled to
 the 16384-cycle count window, because a full window of transistor simulation would take hours.
 The first trial is at code 0, the lowest gain, so that no trial runs a ring faster than the
 target needs. Each ring's part of the count difference (A_P - B_P for ring P, B_N - A_N for
@@ -127,7 +133,9 @@ predicted code c and c + 1 (P at c with N at c + 1, then P at c + 1 with N at c)
 counts at c, at c + 1 and at the half step. Where c and c + 1 do not bracket the target, each
 further trial is predicted from the counts so far, strictly inside the bracket that they leave.
 That returns the binary search's own code wherever the count rises with the code
-(`tests/test_trim.py` checks it on 2000 rising curves), in three or four trials instead of nine.
+(`tests/test_trim.py` checks it on 2000 rising curves), in three to five trials instead of nine;
+the prediction takes the fixed part of the trim as 32.3 units, the value that the extracted core's
+counts follow, which closes most searches in three.
 The nearest of c, c + 1/2 (ring N one code higher) and c + 1 is kept. A ring above fs2/2, or
 one with fewer than two whole periods in its window, stops the bench.
 
