@@ -158,13 +158,16 @@ below fs2/2 and with two whole ring periods in its window, and no ring stopped. 
 trial at code 64 ran at +68.9% gain at ``fast_cold`` and -28.7% at ``slow_hot`` without folding
 or stopping.
 
-``fast_cold`` sample 4 did not finish: at every trial ngspice's gmin and source stepping failed
-to find the operating point and its transient op found it slowly, so the run passed the bench's
-60-minute time-out during the conversion record, after its search had kept code 24 with C_A -
-C_B = 12290 (+0.02%). A rerun of ``fast_cold`` alone (``--out`` a folder of its own) gave
-samples 1 to 3 the same figures to the digits below and was stopped in sample 4 for the CI run.
-Sample 5 met the same failure in one trial of the first run, which is why it took 2074 s. The
-operating point is fragile here as at ``fast_rc_high`` (``noise``, listed in
+In that run ``fast_cold`` sample 4 did not finish: at every transient ngspice's gmin and source
+stepping failed to find the operating point and its transient op found it slowly, so the run
+passed the bench's 60-minute time-out during the conversion record, after its search had kept
+code 24 with C_A - C_B = 12290 (+0.02%). A rerun of ``fast_cold`` alone (``signoff sim
+crossings/fanmash_crossings.toml calibration --corner fast_cold --samples 5 -j 6 --out`` a
+folder of its own, same commit) gave the nominal run and samples 1, 2, 3 and 5 the same figures
+to the digits below, and sample 4, whose operating point failed at every transient again,
+finished in 2746 s of CPU time; its figures below come from that rerun. Sample 5 met the same
+failure in one transient of the first run, which is why it took 2074 s there (1593 s in the
+rerun). The operating point is fragile here as at ``fast_rc_high`` (``noise``, listed in
 ``signoff/pending``); a ``.nodeset`` on the DAC's phase logic would remove the fragility.
 
 .. list-table::
@@ -192,9 +195,9 @@ operating point is fragile here as at ``fast_rc_high`` (``noise``, listed in
      - 3, 2153 s
    * - fast_cold, samples 1 to 5
      - 25 + 1/2, 24 + 1/2, 23, 24, 23
-     - -0.08, -0.05, -0.07, not reached, -0.07
-     - +0.51, +0.28, -0.12, not reached, +0.21
-     - 3 each; 987 to 2074 s, sample 4 timed out
+     - -0.08, -0.05, -0.07, -0.06, -0.07
+     - +0.51, +0.28, -0.12, +0.08, +0.21
+     - 3 each; 987 to 2074 s, and 2746 s for sample 4 in the rerun
 
 The kept codes leave 15 codes to the upper end of the project's 8 to 119 headroom row at
 ``slow_hot`` (103 + 1/2, with ring N at 104) and 15 above its lower end at ``fast_cold``. With
