@@ -614,8 +614,11 @@ def main():
     figures = {"trim_code": code, "trim_split": split,
                "count_error_pct": 100.0 * (difference / trim.TARGET - 1)}
 
-    # stage-2 gain referred to this run's own conversion unit
-    figures.update(unit_figures(record, drive, (states["a"] - states["b"]) / 2, difference))
+    # stage-2 gain referred to this run's own conversion unit; the regression
+    # takes the input as a constant, so only a DC record gives the unit
+    level_unit = (states["a"] - states["b"]) / 2
+    if frequency == 0:
+        figures.update(unit_figures(record, drive, level_unit, difference))
 
     if args.bench == "long_record":
         nominal, best, ratio = dsp.cancellation(y1, y2p, y2n, level_fs)
@@ -632,7 +635,7 @@ def main():
     if not sampled:
         figures["xor_missed_edges"] = missed
         figures["idd_ma"] = idd * 1e3
-        figures["swing_peak_units"] = swing / figures["conversion_unit_v"]
+        figures["swing_peak_units"] = swing / figures.get("conversion_unit_v", level_unit)
     report(figures, core, started)
 
 

@@ -307,7 +307,19 @@ Ring edges lost by the quantizer
    mismatch samples. Stage 2 fits best one to two CLK periods behind the state, and an ideal
    run with stage 2 delayed by two periods spreads the 64-cycle mean to +-0.9% FS, against
    +-0.5% without the delay; the recombination does not align the streams for that lag yet.
-   The long records were rerun on the comparator (Stage-2 cancellation in the long records).
+   The long records were rerun on the comparator (Sine amplitude against the search's history
+   The ``sine`` row read +0.30% FS in the CI run of 1ce37e2 and +1.68% FS in that of 846f669,
+   with the same netlists and the same kept code 55; the searches differed only in their earlier
+   trials (four trials before, three now, the first over 20 cycles). Each transient starts from
+   an operating point that ngspice begins from the last solution, and the stage-2 flops have no
+   reset, so the conversion may start from another state of the flops and rings; with the
+   streams not aligned for stage 2's lag, the recombined output keeps a part of that start. Not
+   tested. The same CI run showed the sine bench printing a conversion unit of 0.277 V with 9.3
+   mV of residual: the regression takes the input as a constant, which a sine is not. No row read
+   it; the bench now takes the unit from DC records only and gives the sine's peak state in the
+   calibration level's unit.
+
+Stage-2 cancellation in the long records).
 
 DC mean against the record's cut
    To shorten CI, a ``dc_pos`` run at tt on commit 6d4b278, with the bench edited to warm up for
@@ -319,6 +331,18 @@ DC mean against the record's cut
    recombination aligns the streams for stage 2's lag. The same run read
    ``xor_missed_edges = 0``: every crossing of either ring's output in the record shows in its
    XOR stream (rows ``stage2_edges_pos`` and ``stage2_edges_neg``).
+
+Sine amplitude against the search's history
+   The ``sine`` row read +0.30% FS in the CI run of 1ce37e2 and +1.68% FS in that of 846f669,
+   with the same netlists and the same kept code 55; the searches differed only in their earlier
+   trials (four trials before, three now, the first over 20 cycles). Each transient starts from
+   an operating point that ngspice begins from the last solution, and the stage-2 flops have no
+   reset, so the conversion may start from another state of the flops and rings; with the
+   streams not aligned for stage 2's lag, the recombined output keeps a part of that start. Not
+   tested. The same CI run showed the sine bench printing a conversion unit of 0.277 V with 9.3
+   mV of residual: the regression takes the input as a constant, which a sine is not. No row read
+   it; the bench now takes the unit from DC records only and gives the sine's peak state in the
+   calibration level's unit.
 
 Stage-2 cancellation in the long records
    ``make long-record`` on commit 348f517 (261 fs1 cycles at +0.4 FS, extracted VCO core) found

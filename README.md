@@ -35,20 +35,21 @@ spectrum is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit 1ce37e2 in
-a clean clone (the `.ci/run` of that commit) and names the bench that printed it. The VCO core
+Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit 846f669 in
+a clean clone (the `.ci/run` of that commit) and names the bench that printed it; the table is
+made by reading that run's `build/signoff/fanmash/spec/values.csv`. The VCO core
 is its merged extraction in every bench that holds it, and every other block is its schematic.
 Mismatch rows draw fixed-seed samples at tt.
 
 | Row (limit) | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.73 | -0.97 | -1.30 |
-| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.27 | +0.66 | -0.60 |
-| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.81, -1.14, -0.89 |  |  |
-| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +0.30 |  |  |
+| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.81 | -0.89 | -1.22 |
+| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.27 | +0.58 | -0.60 |
+| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.73, -1.14, -1.05 |  |  |
+| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +1.68 |  |  |
 | Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.68 |  |  |
-| Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | -0.04 | -0.18 | +0.12 |
-| The same, 5 mismatch samples (+-0.8%) | `calibration` | -0.14, -0.14, +0.31, +0.19, -0.24 |  |  |
+| Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | -0.03 | -0.16 | +0.12 |
+| The same, 5 mismatch samples (+-0.8%) | `calibration` | -0.13, -0.14, +0.32, +0.19, -0.24 |  |  |
 | Untrimmed gain error at code 64 (reported) | `calibration` | +10.3 | -19.4 | +47.0 |
 | Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.013 | 0.009 | 0.062 |
 | OTA phase margin (at least 55 deg) | `ota_loop` | 77.0 | 69.4 | 65.5 |
@@ -56,10 +57,12 @@ Mismatch rows draw fixed-seed samples at tt.
 | Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 29.3 | 30.9 | 27.6 |
 | Start-up after a supply ramp (at most 5 us) | `startup` | 1.49 | 1.62 | 1.39 |
 | Gain over 1.7 to 1.9 V, code kept (+-0.8%, project) | `calibration` | -0.40 | +0.36 | -0.71 |
-| Level against the conversion unit (+-0.3%, project) | `calibration` | -0.01 | +0.04 | -0.12 |
-| The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.03, +0.01, -0.06, +0.02, -0.05 |  |  |
-| Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | +0.02 | -0.19 | +0.01 |
-| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | -0.00 | -0.22 | +0.03 |
+| Level against the conversion unit (+-0.3%, project) | `calibration` | -0.02 | +0.03 | -0.12 |
+| The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.04, +0.01, -0.07, +0.03, -0.05 |  |  |
+| Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | +0.02 | -0.17 | +0.01 |
+| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | -0.03 | -0.22 | +0.03 |
+| Ring crossings missing from the XOR stream, +0.4 FS record (+-2, project) | `dc_pos` | 0 | 0 | 0 |
+| The same, -0.4 FS record (+-2, project) | `dc_neg` | 0 | 0 | 0 |
 | Kept code (8 to 119, project) | `calibration` | 55 | 87 | 33 |
 | The same, 5 mismatch samples (8 to 119, project) | `calibration` | 55, 54, 53, 54, 52 |  |  |
 | Slower ring at -1.875 units (at least 4 MHz, project) | `linearity` | 5.10 | 6.26 | 5.87 |
@@ -71,16 +74,23 @@ Mismatch rows draw fixed-seed samples at tt.
 That CI run ended `SIGNOFF OPEN fanmash`: every failing row is in `signoff/pending` (the model,
 the calibration logic and its flow). The kept codes are 55, 87 and 33 at tt, ss_cold and ff_hot,
 the conversion unit is 0.3874, 0.3162 and 0.4757 V, and the state peaked at 1.80 to 1.88 units in
-the DC records. The gain over supply at ff_hot (-0.71%) is the row with least margin. The DC
-means at +0.4 FS all read below zero, which fits stage 2 running one to two CLK periods behind
-the state while the recombination does not align for it yet (`doc/failures.rst`). The crossings
-of the ranges are in `doc/crossings.rst`.
+the DC records. The gain over supply at ff_hot (-0.71%) and the sine amplitude (+1.68% FS against
++-2) are the rows with least margin. The sine amplitude read +0.30% FS in the CI run of 1ce37e2
+with the same netlists and the same code 55, and the DC means moved by up to 0.16% FS between the
+two runs. Only the search's earlier trials differed; the conversion's starting state, carried
+by stage 2's lag that the recombination does not align for yet, may account for it (not tested,
+`doc/failures.rst`). The DC means at +0.4 FS all read below zero, which fits the same lag. Every
+crossing of a ring output in the DC records shows in its XOR stream. The crossings of the ranges
+are in `doc/crossings.rst`.
 
-The same CI run took 82 minutes of wall time on 8 cores with the machine otherwise idle, against
-an aim of 30 minutes and the 75-minute bound set for this work, and 32998 s of bench CPU time.
-The longest bench run was `dc_pos` at ss_cold, 2232 s of CPU time; a whole-core DC or sine run
-takes 1593 to 2232 s, a calibration run 667 to 1631 s and a linearity run 1347 to 1557 s. CI
-prints the CPU time of every bench run and its own wall time.
+The same CI run took 74 minutes 50 seconds of wall time on 8 cores with the machine otherwise
+idle (its own line reads 74 min), 10 seconds inside the 75-minute bound set for this work and
+far from the aim of 30 minutes, with 31207 s of bench CPU time in fanmash and 476 s in vco,
+which ran beside it. The longest bench run was `dc_pos` at ss_cold, 2115 s of CPU time; a
+whole-core DC or sine run takes 1469 to 2115 s, a calibration run 536 to 1593 s and a linearity
+run 1577 to 1643 s. The sine run starts only when `dc_pos` at ss_cold ends, because signoff runs
+the benches in the order of the specification's rows, and it ends the run. CI prints the CPU time
+of every bench run and its own wall time.
 
 The drawn VCO core (`layout/fanmash_vco.tcl`) is DRC clean in the kit's KLayout deck and
 Magic's full rules and matches its schematic in LVS. `make layout` also writes its extraction
@@ -111,7 +121,7 @@ its flow, the datasheet and the remaining planted faults are not built yet. All 
 | Bench | Circuit | What it prints |
 |---|---|---|
 | `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
-| `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs` |
+| `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs`, `swing_peak_units` (peak state in the calibration level's unit) |
 | `calibration` | feedback and ring path | trim search, then a 16-period conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side |
 | `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz` |
 | `startup` | whole core | supplies and references ramp from zero in 1 us: `settle_us` until the integrator common mode is within 20 mV of VCM and both rings run |
