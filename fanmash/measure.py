@@ -75,6 +75,9 @@ def missed_edges(time, values, threshold, instants, bits):
     if instants[0] < time[0] or instants[-1] > time[-1]:
         raise ValueError("instants outside the waveform")
     inside = np.count_nonzero((crossings > instants[0]) & (crossings <= instants[-1]))
+    # a ring that does not run would show no crossing and no one, which is no pass
+    if inside < 2:
+        raise ValueError(f"only {inside} crossings between the first and last instant")
     return int(inside - np.sum(bits))
 
 

@@ -166,3 +166,12 @@ def test_missed_edges_garbled():
     values[50] = np.nan
     with pytest.raises(ValueError):
         measure.missed_edges(time, values, 0.9, instants, bits)
+
+
+def test_missed_edges_stopped_ring_fails():
+    # a flat output has no crossing and its XOR stream no one: that must not read as 0 missed
+    time = np.arange(0, 2e-6, 1e-11)
+    values = np.zeros_like(time)
+    instants = 0.1e-6 + 3e-9 + np.arange(145) * 12.5e-9
+    with pytest.raises(ValueError):
+        measure.missed_edges(time, values, 0.9, instants, np.zeros(144))
