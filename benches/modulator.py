@@ -461,7 +461,13 @@ def unit_figures(states, drive, level_unit, difference):
     unit, residual = measure.conversion_unit(states, drive)
     if unit <= 0:
         raise ValueError(f"conversion unit {unit:.4g} V: the DAC drive has the wrong sign")
-    return {"conversion_unit_v": unit,
+
+    # stage-1 response to a DAC step, from the interval of the step on
+    taps, centroid = measure.conversion_response(states, drive)
+    response = {f"response_{index}": float(tap) for index, tap in enumerate(taps[:4])}
+    response["response_centroid"] = centroid
+    return {**response,
+            "conversion_unit_v": unit,
             "unit_fit_residual_mv": residual * 1e3,
             "level_unit_v": level_unit,
             "level_error_pct": 100.0 * (level_unit / unit - 1),

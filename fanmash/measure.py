@@ -147,6 +147,26 @@ def conversion_unit(states, drive, lags=16, oversampling=8):
     input, so the whole DAC response counts and not a window of it. Returns
     the unit in volts and the rms residual of the fit.
     """
+    coefficients, residual = _drive_regression(states, drive, lags)
+    return oversampling * float(np.sum(coefficients)), residual
+
+
+def conversion_response(states, drive, lags=16):
+    """Share of a DAC step that lands in each fs2 interval from the step on.
+
+    The taps of the same regression as conversion_unit, over their sum, so an
+    ideal integrator gives 1 followed by zeros. Returns the taps and their
+    centroid in fs2 intervals.
+    """
+    coefficients, _ = _drive_regression(states, drive, lags)
+    total = float(np.sum(coefficients))
+    if abs(total) < 1e-12:
+        raise ValueError("no response to the drive")
+    taps = coefficients / total
+    return taps, float(np.sum(np.arange(lags) * taps))
+
+
+def _drive_regression(states, drive, lags):
     states = np.asarray(states, dtype=float)
     drive = np.asarray(drive, dtype=float)
     if states.ndim != 1 or drive.ndim != 1 or states.size != drive.size + 1:
@@ -166,7 +186,7 @@ def conversion_unit(states, drive, lags=16, oversampling=8):
     if rank < design.shape[1]:
         raise ValueError("drive pattern too poor to separate the lags")
     residual = steps - design @ coefficients
-    return oversampling * float(np.sum(coefficients[:lags])), float(np.sqrt(np.mean(residual ** 2)))
+    return coefficients[:lags], float(np.sqrt(np.mean(residual ** 2)))
 
 
 def stage2_gain_error_pct(difference, level_unit, unit, target):

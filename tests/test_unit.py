@@ -74,3 +74,38 @@ def test_gain_error_against_unit():
     assert measure.stage2_gain_error_pct(12576, 0.4, 0.4, 12288) > 0
     with pytest.raises(ValueError):
         measure.stage2_gain_error_pct(12288, -0.4, 0.4, 12288)
+
+
+def test_response_taps_known_answer():
+    states, drive = record(0.4)
+    taps, centroid = measure.conversion_response(states, drive)
+    shape = np.array([0.55, 0.35, 0.2, -0.15, 0.08, -0.03])
+    expected = np.concatenate([shape / shape.sum(), np.zeros(10)])
+    assert taps == pytest.approx(expected, abs=1e-9)
+    assert centroid == pytest.approx(np.sum(np.arange(16) * expected), abs=1e-9)
+
+
+def test_response_late_by_one_interval():
+    # the same response one interval later moves the centroid by exactly one
+    states, drive = record(0.4)
+    late = np.concatenate([[0.0], states[:-1]])
+    early_centroid = measure.conversion_response(states, drive)[1]
+    late_taps, late_centroid = measure.conversion_response(late, drive)
+    assert late_centroid == pytest.approx(early_centroid + 1, abs=1e-6)
+    assert late_taps[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_ideal_response_and_inverted_drive():
+    states, drive = record(0.4, ringing=False)
+    taps, centroid = measure.conversion_response(states, drive)
+    assert taps[0] == pytest.approx(1.0, abs=1e-9) and centroid == pytest.approx(0, abs=1e-9)
+    # the taps are normalised, so an inverted drive gives the same shape
+    assert measure.conversion_response(states, -drive)[0] == pytest.approx(taps, abs=1e-9)
+
+
+def test_response_of_garbled_record_fails():
+    states, drive = record(0.4)
+    with pytest.raises(ValueError):
+        measure.conversion_response(states[:-1], drive)
+    with pytest.raises(ValueError):
+        measure.conversion_response(np.zeros_like(states), drive)
