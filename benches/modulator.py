@@ -2,6 +2,7 @@
 """Whole-core benches on transistors."""
 
 import argparse
+import math
 import os
 import sys
 import time
@@ -307,8 +308,17 @@ def _calibration_transient(core, code_p, code_n, window):
 
 
 SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
-# three periods of a ring down to 4 MHz
-SWEEP_WINDOW_EDGES = 60
+
+
+def sweep_window(cycles):
+    """CLK cycles that hold three periods of the slower ring at a held state.
+
+    The floor is 4 MHz at 1.875 units and rises by 5 MHz a unit toward the
+    centre, below the 7.5 MHz a unit that each ring runs at the kept code. A
+    ring slower than its floor leaves too few edges, and the bench stops.
+    """
+    floor = 4e6 + 5e6 * (1.875 - abs(cycles) / FS1_EDGES)
+    return math.ceil(3 / floor / CLOCK_PERIOD - 1e-9)
 
 
 def linearity_sweep(core, code, split):
@@ -325,7 +335,7 @@ def linearity_sweep(core, code, split):
         hold = start + 4 + abs(cycles)
         core.set_controls(merge(START, level_events(start, int(cycles > 0), abs(cycles))))
         first = edge(hold + SETTLE_EDGES)
-        last = edge(hold + SETTLE_EDGES + SWEEP_WINDOW_EDGES)
+        last = edge(hold + SETTLE_EDGES + sweep_window(cycles))
         data = core.transient(last, ["rp", "rn", "outp", "outn"])
         inside = (data["time"] >= first) & (data["time"] <= last)
         state = float(np.mean(data["outp"][inside] - data["outn"][inside]))
@@ -378,7 +388,7 @@ def search(core):
     return code, split, difference, held
 
 
-def conversion_run(core, differential, frequency, fs1_cycles, edges=True):
+def conversion_run(core, differential, frequency, fs1_cycles, edges=True, max_step=COARSE_STEP):
     """Run conversion and return the three streams, one value per fs2 interval.
 
     With edges, also the largest difference, either ring, between the ring
@@ -392,7 +402,7 @@ def conversion_run(core, differential, frequency, fs1_cycles, edges=True):
     core.set_input(differential, frequency)
     stop = edge(first + intervals + 1) + 1e-9
     saves = ["y1", "y2p", "y2n", "outp", "outn", "i(vdda)", "i(vddd)"]
-    data = core.transient(stop, saves + (["rp", "rn"] if edges else []), COARSE_STEP)
+    data = core.transient(stop, saves + (["rp", "rn"] if edges else []), max_step)
 
     # y1 and the XOR bits describe the interval that ends at the sampling edge
     ends = edge(np.arange(first + 1, first + intervals + 1))
@@ -613,8 +623,16 @@ def main():
     frequency = 10e6 / 64 if args.bench == "sine" else 0.0
     periods = LONG_PERIODS if args.bench == "long_record" else CONVERSION_PERIODS
     progress(f"conversion at {level_fs:+.2f} FS for {periods} fs1 cycles")
+    # At a 500 ps step limit the DAC edges scatter by 11 to 26 ps rms, more
+    # than the 10 ps clock jitter allowed, so the long record takes 200 ps.
+    step = MAX_STEP if args.bench == "long_record" else COARSE_STEP
     y1, y2p, y2n, idd, swing, record, drive, missed = conversion_run(
-        core, level_fs * FULL_SCALE_V, frequency, periods, edges=not sampled)
+        core, level_fs * FULL_SCALE_V, frequency, periods, edges=not sampled, max_step=step)
+    if args.bench == "long_record":
+        # keep the streams in the run folder for the figures made after the run
+        np.savez(os.path.join(run_dir, "streams.npz"), y1=y1, y2p=y2p, y2n=y2n, states=record,
+                 drive=drive, code=code, split=split, difference=difference,
+                 level_a=states["a"], level_b=states["b"], level_fs=0.4)
     decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n))
 
     figures = {"trim_code": code, "trim_split": split,
