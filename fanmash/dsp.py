@@ -6,6 +6,18 @@ OVERSAMPLING = 8        # fs2 / fs1
 G2 = 0.375              # target y2P - y2N density per state unit
 FULL_SCALE = 0.8        # DAC units at 1.2 V differential peak
 
+# Provisional until the block benches set them. Both come from the long records of the
+# extracted design (VCO core extracted, every other block its schematic) in the design
+# review, review of the extracted design, T12 and T13. The response is the state change per
+# fs2 interval regressed on the DAC drive of the edge's interval and the next two, at each
+# corner. The lag is 33 ns at 80 MHz, where stage 2 followed the state 33.0, 33.5 and 36.0 ns
+# late at tt, ss_cold and ff_hot.
+CORNER_RESPONSES = {"tt": (0.13, 0.94, -0.05),
+                    "ss_cold": (0.25, 0.65, 0.09),
+                    "ff_hot": (-0.11, 1.43, -0.33)}
+STAGE1_RESPONSE = tuple(float(tap) for tap in np.mean(list(CORNER_RESPONSES.values()), axis=0))
+STAGE2_LAG_PERIODS = 2.64
+
 
 def _bits(stream, name, allowed):
     values = np.asarray(stream, dtype=float)
@@ -16,20 +28,79 @@ def _bits(stream, name, allowed):
     return values
 
 
-def recombine(y1, y2p, y2n, oversampling=OVERSAMPLING, g2=G2):
-    """Output in DAC units at fs2.
+def alignment_taps(response, lag_periods):
+    """FIR at fs2 that carries y1 through the stage-1 response and stage 2's lag.
 
-    y1 holds the DAC state (+1 or -1) during each fs2 interval, and y2p, y2n
-    the XOR bits that report ring edges in the same interval.
+    The response is scaled to unit sum, because its sum is the conversion
+    unit, which the calibration and not the alignment takes care of. The lag,
+    in CLK periods, is interpolated linearly between the two nearest taps.
+    That gets the group delay exactly at low frequency and droops at most by
+    (1 - cos w) / 4, under 2e-5 at the band edge of OSR 256, so in band it
+    is as good as an exact fractional delay.
     """
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size == 0 or not np.all(np.isfinite(response)):
+        raise ValueError("response: expected finite taps")
+    total = response.sum()
+    if total <= 0:
+        raise ValueError(f"response sums to {total:.4g}")
+    if not np.isfinite(lag_periods) or lag_periods < 0:
+        raise ValueError(f"lag {lag_periods}: a causal filter needs a finite lag >= 0")
+
+    # interpolate linearly between the nearest whole delays
+    whole = int(np.floor(lag_periods))
+    fraction = lag_periods - whole
+    delay = np.zeros(whole + 2)
+    delay[whole] = 1 - fraction
+    delay[whole + 1] = fraction
+
+    taps = np.convolve(response / total, delay)
+    return np.trim_zeros(taps, "b")
+
+
+def _taps(taps):
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim != 1 or taps.size == 0 or not np.all(np.isfinite(taps)):
+        raise ValueError("alignment: expected finite taps")
+    if abs(taps.sum() - 1) > 1e-9:
+        raise ValueError(f"alignment taps sum to {taps.sum():.12g}, not one")
+    return taps
+
+
+ALIGNMENT = tuple(float(tap) for tap in alignment_taps(STAGE1_RESPONSE, STAGE2_LAG_PERIODS))
+
+
+def align(y1, taps):
+    """y1 through a causal FIR, same length, the record's first value held before it."""
+    y1 = np.asarray(y1, dtype=float)
+    if y1.ndim != 1 or y1.size == 0 or not np.all(np.isfinite(y1)):
+        raise ValueError("y1: expected a non-empty finite 1-D stream")
+    taps = _taps(taps)
+    history = np.concatenate([np.full(taps.size - 1, y1[0]), y1])
+    return np.convolve(history, taps, mode="valid")
+
+
+def _streams(y1, y2p, y2n):
     y1 = _bits(y1, "y1", (-1, 1))
     y2p = _bits(y2p, "y2p", (0, 1))
     y2n = _bits(y2n, "y2n", (0, 1))
     if not (y1.size == y2p.size == y2n.size):
         raise ValueError("streams differ in length")
+    return y1, y2p, y2n
+
+
+def recombine(y1, y2p, y2n, oversampling=OVERSAMPLING, g2=G2, alignment=ALIGNMENT):
+    """Output in DAC units at fs2.
+
+    y1 holds the DAC state (+1 or -1) during each fs2 interval, and y2p, y2n
+    the XOR bits that report ring edges in the same interval. y1 passes the
+    alignment FIR first; alignment=(1.0,) leaves it as it is.
+    """
+    y1, y2p, y2n = _streams(y1, y2p, y2n)
+    aligned = align(y1, alignment)
 
     # first stage, half-sample aligned with the piecewise-linear state
-    first = 0.5 * (y1[1:] + y1[:-1])
+    first = 0.5 * (aligned[1:] + aligned[:-1])
 
     # second stage, differentiated density
     density = y2p - y2n
@@ -107,33 +178,42 @@ def _inband(values, band):
     return spectrum[keep]
 
 
-def cancellation(y1, y2p, y2n, level_fs, band=1 / 64, oversampling=OVERSAMPLING, g2=G2):
-    """How far stage 2 cancels stage 1's in-band quantization error.
-
-    The error of a DC record is split into its stage-1 part and the stage-2
-    part before the 1/G2 coefficient, each decimated by the sinc3 filter.
-    Returns the in-band stage-1 error over the residual, in dB, with the
-    nominal coefficient and with the coefficient that fits best, and the
-    best coefficient over the nominal one. band is in units of fs1.
-    """
-    y1 = _bits(y1, "y1", (-1, 1))
-    y2p = _bits(y2p, "y2p", (0, 1))
-    y2n = _bits(y2n, "y2n", (0, 1))
-    if not (y1.size == y2p.size == y2n.size):
-        raise ValueError("streams differ in length")
-    first = 0.5 * (y1[1:] + y1[:-1]) - level_fs * FULL_SCALE
+def _parts(y1, y2p, y2n, level_fs, alignment, band, oversampling):
+    """In-band spectra of stage 1's error and of the stage-2 term before 1/G2."""
+    y1, y2p, y2n = _streams(y1, y2p, y2n)
+    aligned = align(y1, alignment)
+    first = 0.5 * (aligned[1:] + aligned[:-1]) - level_fs * FULL_SCALE
     density = y2p - y2n
     second = oversampling * (density[1:] - density[:-1])
-    stage1 = _inband(decimate(first, oversampling), band)
-    stage2 = _inband(decimate(second, oversampling), band)
+    return (_inband(decimate(first, oversampling), band),
+            _inband(decimate(second, oversampling), band))
 
-    def power(spectrum):
-        return float(np.sum(np.abs(spectrum) ** 2))
 
+def _power(spectrum):
+    return float(np.sum(np.abs(spectrum) ** 2))
+
+
+def _best_inverse(stage1, stage2):
+    """Coefficient on the stage-2 term that leaves the least residual."""
     # the fit is real because both parts share the window and the bins
-    inverse = -float(np.real(np.vdot(stage2, stage1))) / power(stage2)
-    nominal = power(stage1 + stage2 / g2)
-    best = power(stage1 + inverse * stage2)
-    reference = power(stage1)
+    return -float(np.real(np.vdot(stage2, stage1))) / _power(stage2)
+
+
+def cancellation(y1, y2p, y2n, level_fs, band=1 / 64, oversampling=OVERSAMPLING, g2=G2,
+                 alignment=ALIGNMENT):
+    """How far stage 2 cancels stage 1's in-band quantization error.
+
+    The error of a DC record is split into its stage-1 part, with y1 through
+    the alignment, and the stage-2 part before the 1/G2 coefficient, each
+    decimated by the sinc3 filter. Returns the in-band stage-1 error over the
+    residual, in dB, with the nominal coefficient and with the coefficient
+    that fits best, and the best coefficient over the nominal one. band is in
+    units of fs1.
+    """
+    stage1, stage2 = _parts(y1, y2p, y2n, level_fs, alignment, band, oversampling)
+    inverse = _best_inverse(stage1, stage2)
+    nominal = _power(stage1 + stage2 / g2)
+    best = _power(stage1 + inverse * stage2)
+    reference = _power(stage1)
     return (10 * np.log10(reference / nominal), 10 * np.log10(reference / best),
             (1 / inverse) / g2)

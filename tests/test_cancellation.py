@@ -6,6 +6,8 @@ import pytest
 from fanmash import dsp, ideal
 
 PERIODS = 261
+# the ideal model has no lag to align for
+IDEAL = (1.0,)
 
 
 def streams(ring_gain, level=0.4):
@@ -14,7 +16,7 @@ def streams(ring_gain, level=0.4):
 
 
 def test_matched_gain_cancels():
-    nominal, best, ratio = dsp.cancellation(*streams(7.5e6), 0.4)
+    nominal, best, ratio = dsp.cancellation(*streams(7.5e6), 0.4, alignment=IDEAL)
     print(f"matched: {nominal:.1f} dB nominal, {best:.1f} dB best, ratio {ratio:.4f}")
     assert nominal > 30
     assert ratio == pytest.approx(1.0, abs=0.02)
@@ -23,8 +25,8 @@ def test_matched_gain_cancels():
 
 @pytest.mark.parametrize("error", [0.04, -0.04])
 def test_gain_error_found_with_its_sign(error):
-    nominal, best, ratio = dsp.cancellation(*streams(7.5e6 * (1 + error)), 0.4)
-    matched, _, _ = dsp.cancellation(*streams(7.5e6), 0.4)
+    nominal, best, ratio = dsp.cancellation(*streams(7.5e6 * (1 + error)), 0.4, alignment=IDEAL)
+    matched, _, _ = dsp.cancellation(*streams(7.5e6), 0.4, alignment=IDEAL)
     print(f"{error:+.2f}: {nominal:.1f} dB nominal, {best:.1f} dB best, ratio {ratio:.4f}")
     assert ratio == pytest.approx(1 + error, abs=0.01)
     assert nominal < matched - 6

@@ -6,12 +6,14 @@ import pytest
 from fanmash import dsp, ideal
 
 FS1_CYCLES = 64 + 8
+# the ideal model has no lag to align for
+IDEAL = (1.0,)
 
 
 def run_dc(level_fs):
     inputs = np.full(FS1_CYCLES * dsp.OVERSAMPLING, level_fs * dsp.FULL_SCALE)
     y1, y2p, y2n = ideal.simulate(inputs)
-    return dsp.decimate(dsp.recombine(y1, y2p, y2n))
+    return dsp.decimate(dsp.recombine(y1, y2p, y2n, alignment=IDEAL))
 
 
 @pytest.mark.parametrize("level", [0.4, -0.4, 0.1])
@@ -24,7 +26,7 @@ def test_dc_known_answer(level):
 def test_dc_swapped_rings_caught():
     inputs = np.full(FS1_CYCLES * 8, 0.32)
     y1, y2p, y2n = ideal.simulate(inputs)
-    swapped = dsp.decimate(dsp.recombine(y1, y2n, y2p))
+    swapped = dsp.decimate(dsp.recombine(y1, y2n, y2p, alignment=IDEAL))
     assert abs(dsp.dc_error_pct_fs(swapped, 0.4)) > 2
 
 
@@ -34,7 +36,7 @@ def test_wrong_stage2_gain_leaks_noise():
     y1, y2p, y2n = ideal.simulate(inputs)
     spread = {}
     for factor in (0.5, 1.0, 2.0):
-        out = dsp.decimate(dsp.recombine(y1, y2p, y2n, g2=dsp.G2 * factor))
+        out = dsp.decimate(dsp.recombine(y1, y2p, y2n, g2=dsp.G2 * factor, alignment=IDEAL))
         spread[factor] = out[-64:].std()
     assert spread[1.0] < 0.15
     assert spread[0.5] > 0.2 and spread[2.0] > 0.2
@@ -76,7 +78,7 @@ def test_sine_amplitude_error_on_ideal_modulator():
     n = np.arange(cycles * 8)
     inputs = 0.32 * np.sin(2 * np.pi * n / 512)
     y1, y2p, y2n = ideal.simulate(inputs)
-    decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n))
+    decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n, alignment=IDEAL))
     error = dsp.sine_amplitude_error_pct_fs(decimated[-128:], 1 / 64, 0.4)
     print(f"ideal sine amplitude error {error:+.3f} % FS")
     assert abs(error) < 0.3
