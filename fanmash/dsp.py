@@ -1,5 +1,7 @@
 """Recombination, decimation and the figures taken from the output."""
 
+from typing import NamedTuple
+
 import numpy as np
 
 OVERSAMPLING = 8        # fs2 / fs1
@@ -108,6 +110,38 @@ def recombine(y1, y2p, y2n, oversampling=OVERSAMPLING, g2=G2, alignment=ALIGNMEN
     return first + second
 
 
+def delayed_means(states, lag, intervals=None):
+    """Mean of a piecewise-linear state over each interval, taken lag periods late.
+
+    states holds the state at every interval boundary, one more value than
+    there are intervals, and intervals picks the intervals (all by default).
+    Before the record the state holds its first value. A negative lag reads
+    ahead, and a window that runs past the record's end raises.
+    """
+    states = np.asarray(states, dtype=float)
+    if states.ndim != 1 or states.size < 2 or not np.all(np.isfinite(states)):
+        raise ValueError("states: expected at least two finite values")
+    if not np.isfinite(lag):
+        raise ValueError("lag must be finite")
+    count = states.size - 1
+    intervals = np.arange(count) if intervals is None else np.asarray(intervals)
+    starts = intervals - lag
+    if starts.size and starts.max() + 1 > count + 1e-9:
+        raise ValueError(f"a lag of {lag} reads past the end of the record")
+
+    # integrate the state from the first boundary
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (states[1:] + states[:-1]))])
+
+    def integral_at(time):
+        whole = np.clip(np.floor(time).astype(int), 0, count - 1)
+        part = time - whole
+        inside = (integral[whole] + states[whole] * part
+                  + 0.5 * (states[whole + 1] - states[whole]) * part ** 2)
+        return np.where(time < 0, states[0] * time, inside)
+
+    return integral_at(starts + 1) - integral_at(starts)
+
+
 def sinc3_kernel(factor=OVERSAMPLING):
     box = np.ones(factor) / factor
     return np.convolve(np.convolve(box, box), box)
@@ -208,7 +242,9 @@ def cancellation(y1, y2p, y2n, level_fs, band=1 / 64, oversampling=OVERSAMPLING,
     decimated by the sinc3 filter. Returns the in-band stage-1 error over the
     residual, in dB, with the nominal coefficient and with the coefficient
     that fits best, and the best coefficient over the nominal one. band is in
-    units of fs1.
+    units of fs1. At the default band a 261-cycle record leaves one bin,
+    which two fitted parameters can null, so cancellation_bins is the figure
+    to judge by.
     """
     stage1, stage2 = _parts(y1, y2p, y2n, level_fs, alignment, band, oversampling)
     inverse = _best_inverse(stage1, stage2)
@@ -217,3 +253,58 @@ def cancellation(y1, y2p, y2n, level_fs, band=1 / 64, oversampling=OVERSAMPLING,
     reference = _power(stage1)
     return (10 * np.log10(reference / nominal), 10 * np.log10(reference / best),
             (1 / inverse) / g2)
+
+
+class Residual(NamedTuple):
+    """Cancellation over many bins, each figure in dB below stage 1's error."""
+    nominal_db: float
+    best_db: float
+    best_ratio: float
+    in_phase_db: float
+    quadrature_db: float
+    in_phase: float
+    quadrature: float
+    bins: int
+
+
+def cancellation_bins(y1, y2p, y2n, level_fs, band=1 / 32, oversampling=OVERSAMPLING, g2=G2,
+                      alignment=ALIGNMENT):
+    """Cancellation of a DC record over every bin from 4 up to band (in fs1).
+
+    Stage 1's error, with y1 through the alignment, and the stage-2 term are
+    decimated apart and windowed, as in cancellation. The residual with the
+    nominal coefficient is split, bin by bin, into its part in phase with
+    stage 1's error and its part in quadrature. Their powers add up to the
+    residual's, and each is given in dB below stage 1's error.
+
+    in_phase and quadrature are the signed sums of those parts over the
+    power of stage 1's error. in_phase is the fraction of stage 1's error
+    left over, positive when stage 2 cancels too little (a gain below its
+    coefficient reads as the gain's shortfall). quadrature is positive when
+    the residual leads stage 1's error, which is what a stage-2 term later
+    than the aligned y1 leaves, so a positive figure means that the
+    alignment assumes too short a lag. best_ratio is the best-fit stage-2
+    gain over G2, and best_db the cancellation with it.
+    """
+    stage1, stage2 = _parts(y1, y2p, y2n, level_fs, alignment, band, oversampling)
+    reference = _power(stage1)
+    residual = stage1 + stage2 / g2
+    inverse = _best_inverse(stage1, stage2)
+
+    # project each bin's residual on stage 1's error
+    product = residual * np.conj(stage1)
+    weight = np.abs(stage1) ** 2
+    in_phase = np.sum(np.real(product) ** 2 / weight)
+    quadrature = np.sum(np.imag(product) ** 2 / weight)
+
+    def below(power):
+        return float(10 * np.log10(reference / power))
+
+    return Residual(nominal_db=below(_power(residual)),
+                    best_db=below(_power(stage1 + inverse * stage2)),
+                    best_ratio=(1 / inverse) / g2,
+                    in_phase_db=below(in_phase),
+                    quadrature_db=below(quadrature),
+                    in_phase=float(np.sum(np.real(product)) / reference),
+                    quadrature=float(np.sum(np.imag(product)) / reference),
+                    bins=int(stage1.size))

@@ -1,11 +1,18 @@
-"""Stream alignment in the recombination."""
+"""Stream alignment and its cancellation figures."""
 
 import numpy as np
 import pytest
 
-from fanmash import dsp
+from fanmash import dsp, ideal
 
+LEVEL = 0.4
 IDEAL = (1.0,)
+
+
+def record(periods, lag=0.0, response=IDEAL, ring_gain=7.5e6, with_states=False):
+    inputs = np.full(periods * dsp.OVERSAMPLING, LEVEL * dsp.FULL_SCALE)
+    return ideal.simulate(inputs, ring_gain=ring_gain, response=response, lag=lag,
+                          with_states=with_states)
 
 
 def centroid(taps):
@@ -46,19 +53,85 @@ def test_align_holds_first_value():
     assert np.allclose(dsp.align([-1, 1, 1], (0, 0, 1)), [-1, -1, -1])
 
 
+def test_delayed_means_on_a_ramp():
+    states = np.arange(11.0)
+    assert np.allclose(dsp.delayed_means(states, 0.0), np.arange(10) + 0.5)
+    late = dsp.delayed_means(states, 0.5)
+    assert late[0] == pytest.approx(0.125)
+    assert np.allclose(late[1:], np.arange(1, 10))
+    assert np.allclose(dsp.delayed_means(states, -2.0, np.arange(8)), np.arange(8) + 2.5)
+    with pytest.raises(ValueError):
+        dsp.delayed_means(states, -0.5)
+
+
+def test_ideal_states_follow_the_response():
+    response = dsp.CORNER_RESPONSES["ff_hot"]
+    y1, _, _, states = record(40, response=response, with_states=True)
+    drive = np.convolve(np.concatenate([[1.0, 1.0], y1]), response, mode="valid")
+    assert np.allclose(np.diff(states), (LEVEL * dsp.FULL_SCALE - drive) / dsp.OVERSAMPLING)
+
+
+def test_only_the_matching_alignment_cancels():
+    response = dsp.STAGE1_RESPONSE
+    lag = dsp.STAGE2_LAG_PERIODS
+    taps = dsp.alignment_taps(response, lag)
+    late = record(517, lag, response)
+    matched = dsp.cancellation_bins(*late, LEVEL, alignment=taps)
+    reversed_taps = dsp.cancellation_bins(*late, LEVEL, alignment=taps[::-1])
+    wrong_sign = dsp.cancellation_bins(*record(517, -lag, response), LEVEL, alignment=taps)
+    print(f"matched {matched.nominal_db:.1f} dB over {matched.bins} bins, "
+          f"taps reversed {reversed_taps.nominal_db:.1f} dB, "
+          f"lag of the wrong sign {wrong_sign.nominal_db:.1f} dB")
+    assert matched.nominal_db >= 45
+    assert reversed_taps.nominal_db <= matched.nominal_db - 10
+    assert wrong_sign.nominal_db <= matched.nominal_db - 10
+    assert matched.best_ratio == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("error", [0.04, -0.04])
+def test_gain_error_reads_in_phase(error):
+    result = dsp.cancellation_bins(*record(261, ring_gain=7.5e6 * (1 + error)), LEVEL,
+                                   alignment=IDEAL)
+    print(f"gain {error:+.2f}: in phase {result.in_phase_db:.1f} dB ({result.in_phase:+.4f}), "
+          f"quadrature {result.quadrature_db:.1f} dB ({result.quadrature:+.4f})")
+    assert result.in_phase_db < result.quadrature_db - 6
+    assert result.in_phase == pytest.approx(-error, rel=0.2)
+    assert result.best_ratio == pytest.approx(1 + error, abs=0.01)
+    parts = 10 ** (-result.in_phase_db / 10) + 10 ** (-result.quadrature_db / 10)
+    assert parts == pytest.approx(10 ** (-result.nominal_db / 10), rel=1e-9)
+
+
+@pytest.mark.parametrize("lag, assumed", [(3.64, 2.64), (2.64, 3.64)])
+def test_lag_error_reads_in_quadrature(lag, assumed):
+    response = dsp.STAGE1_RESPONSE
+    result = dsp.cancellation_bins(*record(517, lag, response), LEVEL,
+                                   alignment=dsp.alignment_taps(response, assumed))
+    print(f"lag {lag} aligned for {assumed}: in phase {result.in_phase_db:.1f} dB, "
+          f"quadrature {result.quadrature_db:.1f} dB ({result.quadrature:+.4f})")
+    assert result.quadrature_db < result.in_phase_db - 6
+    assert np.sign(result.quadrature) == np.sign(lag - assumed)
+
+
 def test_garbled_alignment_fails():
-    rng = np.random.default_rng(7)
-    y1 = rng.choice((-1, 1), 400)
-    y2p = rng.integers(0, 2, 400)
-    y2n = rng.integers(0, 2, 400)
+    y1, y2p, y2n = record(64)
     for taps in [(0.5, 0.4), (), (1.0, np.nan), ((1.0,),)]:
         with pytest.raises(ValueError):
             dsp.recombine(y1, y2p, y2n, alignment=taps)
         with pytest.raises(ValueError):
-            dsp.cancellation(y1, y2p, y2n, 0.4, alignment=taps)
+            dsp.cancellation_bins(y1, y2p, y2n, LEVEL, alignment=taps)
     with pytest.raises(ValueError):
         dsp.align([1.0, np.nan], IDEAL)
+    with pytest.raises(ValueError):
+        dsp.recombine(y1[:-1], y2p, y2n)
+    with pytest.raises(ValueError):
+        dsp.cancellation_bins(y1, y2p[:-1], y2n, LEVEL)
+    with pytest.raises(ValueError):
+        dsp.cancellation_bins(y1[:40], y2p[:40], y2n[:40], LEVEL)
     for response, lag in [((1.0,), -0.5), ((1.0, -1.0), 1.0), ((np.nan,), 1.0), ((), 1.0),
                           ((1.0,), np.inf)]:
         with pytest.raises(ValueError):
             dsp.alignment_taps(response, lag)
+    with pytest.raises(ValueError):
+        ideal.simulate(np.zeros(64), lag=np.nan)
+    with pytest.raises(ValueError):
+        ideal.simulate(np.zeros(64), response=(1.0, np.nan))
