@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from . import dsp
+
 
 def _waveform(time, values):
     time = np.asarray(time, dtype=float)
@@ -179,3 +181,65 @@ def stage2_gain_error_pct(difference, level_unit, unit, target):
     if not (level_unit > 0 and unit > 0 and target > 0):
         raise ValueError("levels, unit and target must be positive")
     return 100.0 * (difference * unit / (level_unit * target) - 1)
+
+
+def alignment_error_periods(states, y2p, y2n, oversampling=dsp.OVERSAMPLING,
+                            assumed=dsp.STAGE2_LAG_PERIODS, search=(-4.0, 12.0)):
+    """Stage 2's lag behind the recorded state, less the lag that the alignment assumes.
+
+    states holds the differential state at every fs2 interval boundary of a
+    DC conversion record, one more value than the XOR streams y2p and y2n
+    of the same intervals. The density y2p - y2n is fitted, with a free
+    scale and offset, to the state's mean over each interval taken a
+    fractional number of CLK periods late, and the lag with the least
+    residual is kept. Both sides pass the sinc3 filter by `oversampling`
+    first, without decimation, so the rings' quantization averages out.
+    The scale is free, so the states may be in volts. A positive result
+    means that stage 2 follows later than the alignment assumes, a negative
+    one that it follows earlier (a stage 2 ahead of the state reads below
+    -assumed).
+    """
+    states = np.asarray(states, dtype=float)
+    y2p = np.asarray(y2p, dtype=float)
+    y2n = np.asarray(y2n, dtype=float)
+    if states.ndim != 1 or y2p.ndim != 1 or y2p.shape != y2n.shape:
+        raise ValueError("need 1-D states and two XOR streams of equal length")
+    if states.size != y2p.size + 1:
+        raise ValueError("need one more state than stream values")
+    if not np.all(np.isfinite(states)):
+        raise ValueError("non-finite state")
+    if not (np.all(np.isin(y2p, (0, 1))) and np.all(np.isin(y2n, (0, 1)))):
+        raise ValueError("XOR bits outside 0 and 1")
+    earliest, latest = search
+    if not (np.isfinite(earliest) and np.isfinite(latest) and earliest < latest):
+        raise ValueError(f"bad search range {search}")
+
+    # keep the intervals whose window lies inside the record at every lag tried
+    kernel = dsp.sinc3_kernel(oversampling)
+    first = int(np.ceil(max(latest, 0.0))) + 1
+    stop = y2p.size - int(np.ceil(max(-earliest, 0.0))) - 1
+    intervals = np.arange(first, stop)
+    if intervals.size < 16 * oversampling + kernel.size:
+        raise ValueError(f"{y2p.size} intervals are too short for the lag search")
+    density = np.convolve((y2p - y2n)[intervals], kernel, mode="valid")
+    if np.ptp(states) == 0 or np.ptp(density) == 0:
+        raise ValueError("the state or the stage-2 density does not move")
+
+    def fit(lag):
+        seen = np.convolve(dsp.delayed_means(states, lag, intervals), kernel, mode="valid")
+        design = np.column_stack([seen, np.ones(seen.size)])
+        coefficients, *_ = np.linalg.lstsq(design, density, rcond=None)
+        return float(np.sum((density - design @ coefficients) ** 2)), float(coefficients[0])
+
+    # search a coarse grid, then a fine one around its best point
+    coarse = np.arange(earliest, latest + 1e-9, 0.25)
+    misfit = [fit(lag)[0] for lag in coarse]
+    centre = coarse[int(np.argmin(misfit))]
+    fine = np.arange(max(earliest, centre - 0.25), min(latest, centre + 0.25) + 1e-9, 0.005)
+    misfit = [fit(lag)[0] for lag in fine]
+    best = fine[int(np.argmin(misfit))]
+    if best <= earliest + 0.25 or best >= latest - 0.25:
+        raise ValueError(f"best lag {best:.2f} at the edge of the search {search}")
+    if fit(best)[1] <= 0:
+        raise ValueError("stage 2 moves against the state: swapped rings or state sign")
+    return float(best - assumed)

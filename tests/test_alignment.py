@@ -1,9 +1,9 @@
-"""Stream alignment and its cancellation figures."""
+"""Stream alignment, its cancellation figures and the measured alignment error."""
 
 import numpy as np
 import pytest
 
-from fanmash import dsp, ideal
+from fanmash import dsp, ideal, measure
 
 LEVEL = 0.4
 IDEAL = (1.0,)
@@ -112,6 +112,26 @@ def test_lag_error_reads_in_quadrature(lag, assumed):
     assert np.sign(result.quadrature) == np.sign(lag - assumed)
 
 
+@pytest.mark.parametrize("lag", [0.0, 1.0, 2.64, 3.0])
+def test_alignment_error_recovers_lag(lag):
+    y1, y2p, y2n, states = record(256, lag, dsp.STAGE1_RESPONSE, with_states=True)
+    error = measure.alignment_error_periods(states, y2p, y2n)
+    print(f"lag {lag}: alignment error {error:+.3f} periods")
+    assert error == pytest.approx(lag - dsp.STAGE2_LAG_PERIODS, abs=0.1)
+
+    # the DC benches' record length resolves it more coarsely
+    y1, y2p, y2n, states = record(64, lag, with_states=True)
+    assert abs(measure.alignment_error_periods(states, y2p, y2n, assumed=lag)) < 0.2
+
+
+def test_alignment_error_reports_a_lead():
+    y1, y2p, y2n, states = record(256, -1.0, dsp.STAGE1_RESPONSE, with_states=True)
+    lag = measure.alignment_error_periods(states, y2p, y2n, assumed=0.0)
+    print(f"stage 2 one period ahead: lag {lag:+.3f} periods")
+    assert lag == pytest.approx(-1.0, abs=0.1)
+    assert measure.alignment_error_periods(states, y2p, y2n) < -dsp.STAGE2_LAG_PERIODS
+
+
 def test_garbled_alignment_fails():
     y1, y2p, y2n = record(64)
     for taps in [(0.5, 0.4), (), (1.0, np.nan), ((1.0,),)]:
@@ -135,3 +155,15 @@ def test_garbled_alignment_fails():
         ideal.simulate(np.zeros(64), lag=np.nan)
     with pytest.raises(ValueError):
         ideal.simulate(np.zeros(64), response=(1.0, np.nan))
+
+
+def test_garbled_alignment_record_fails():
+    y1, y2p, y2n, states = record(64, with_states=True)
+    bad = states.copy()
+    bad[100] = np.nan
+    cases = [(bad, y2p, y2n), (states[:-1], y2p, y2n), (states, y2p, y2n[:-1]),
+             (states, y2p * 2, y2n), (states[:161], y2p[:160], y2n[:160]),
+             (-states, y2p, y2n), (states, y2n * 0, y2n * 0), (states * 0 + 0.1, y2p, y2n)]
+    for case in cases:
+        with pytest.raises(ValueError):
+            measure.alignment_error_periods(*case)
