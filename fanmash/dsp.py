@@ -229,6 +229,9 @@ def _power(spectrum):
 
 def _best_inverse(stage1, stage2):
     """Coefficient on the stage-2 term that leaves the least residual."""
+    if _power(stage1) == 0 or _power(stage2) == 0:
+        raise ValueError("a stage has no power in the band")
+
     # the fit is real because both parts share the window and the bins
     return -float(np.real(np.vdot(stage2, stage1))) / _power(stage2)
 
@@ -294,6 +297,8 @@ def cancellation_bins(y1, y2p, y2n, level_fs, band=1 / 32, oversampling=OVERSAMP
     # project each bin's residual on stage 1's error
     product = residual * np.conj(stage1)
     weight = np.abs(stage1) ** 2
+    if np.any(weight == 0):
+        raise ValueError("stage 1's error is zero in a bin of the band")
     in_phase = np.sum(np.real(product) ** 2 / weight)
     quadrature = np.sum(np.imag(product) ** 2 / weight)
 

@@ -147,6 +147,10 @@ def test_garbled_alignment_fails():
         dsp.cancellation_bins(y1, y2p[:-1], y2n, LEVEL)
     with pytest.raises(ValueError):
         dsp.cancellation_bins(y1[:40], y2p[:40], y2n[:40], LEVEL)
+    with pytest.raises(ValueError):
+        dsp.cancellation_bins(y1, y2p * 0, y2n * 0, LEVEL)
+    with pytest.raises(ValueError):
+        dsp.cancellation_bins(y1 * 0 + 1, y2p, y2n, LEVEL)
     for response, lag in [((1.0,), -0.5), ((1.0, -1.0), 1.0), ((np.nan,), 1.0), ((), 1.0),
                           ((1.0,), np.inf)]:
         with pytest.raises(ValueError):
