@@ -575,6 +575,24 @@ def startup_run(core, stop=5.5e-6):
             "rings_running_us": max(running) * 1e6}
 
 
+def long_record_figures(y1, y2p, y2n, states, level_fs, alignment=dsp.ALIGNMENT):
+    """Cancellation of stage 1's error in one bin and over every bin to fs1/32."""
+    nominal, best, ratio = dsp.cancellation(y1, y2p, y2n, level_fs, alignment=alignment)
+    bins = dsp.cancellation_bins(y1, y2p, y2n, level_fs, alignment=alignment)
+    return {"cancellation_nominal_db": nominal,
+            "cancellation_best_db": best,
+            "best_coefficient_ratio": ratio,
+            "cancellation_bins_db": bins.nominal_db,
+            "cancellation_bins_best_db": bins.best_db,
+            "bins_best_ratio": bins.best_ratio,
+            "in_phase_db": bins.in_phase_db,
+            "quadrature_db": bins.quadrature_db,
+            "in_phase": bins.in_phase,
+            "quadrature": bins.quadrature,
+            "bins": bins.bins,
+            "alignment_error_periods": measure.alignment_error_periods(states, y2p, y2n)}
+
+
 def report(figures, core, started):
     figures["transients"] = core.runs
     figures["cpu_s"] = time.process_time() - started
@@ -645,10 +663,7 @@ def main():
         figures.update(unit_figures(record, drive, level_unit, difference))
 
     if args.bench == "long_record":
-        nominal, best, ratio = dsp.cancellation(y1, y2p, y2n, level_fs)
-        figures["cancellation_nominal_db"] = nominal
-        figures["cancellation_best_db"] = best
-        figures["best_coefficient_ratio"] = ratio
+        figures.update(long_record_figures(y1, y2p, y2n, record, level_fs))
     elif args.bench == "sine":
         figures["amplitude_error_pct_fs"] = dsp.sine_amplitude_error_pct_fs(
             decimated[-64:], 1 / 64, level_fs)
@@ -657,6 +672,8 @@ def main():
         figures["density"] = float(np.mean(y2p[-512:]) - np.mean(y2n[-512:]))
         figures["y1_mean"] = float(np.mean(y1[-512:]))
     if not sampled:
+        if args.bench in ("dc_pos", "dc_neg"):
+            figures["alignment_error_periods"] = measure.alignment_error_periods(record, y2p, y2n)
         figures["xor_missed_edges"] = missed
         figures["idd_ma"] = idd * 1e3
         figures["swing_peak_units"] = swing / figures.get("conversion_unit_v", level_unit)
