@@ -113,8 +113,9 @@ of `fanmash/ideal.py` with the XOR streams delayed), so the residual fits stage 
 for yet (`doc/failures.rst`); that was not tested on the transistor records. The earlier records
 (commit 96dd53d, 27 to 29 dB) ran with the former latch restorer, which lost ring edges.
 
-The rows of the model (SNDR, fs2/fs1 slopes, pulse-density agreement), the calibration logic and
-its flow, the datasheet and the remaining planted faults are not built yet. All of these stand in `signoff/pending` with their reasons.
+The model's SNDR row and the pulse-density agreement, which need the model run with each
+corner's block parameters, the calibration logic and its flow, the datasheet and the remaining
+planted faults are not built yet. All of these stand in `signoff/pending` with their reasons.
 
 ## Benches
 
@@ -129,6 +130,7 @@ its flow, the datasheet and the remaining planted faults are not built yet. All 
 | `noise` | the same | input-referred noise to 156.25 kHz at 125 C, with the resistor and OTA parts; an estimate from `.noise`, because ngspice has no periodic noise analysis |
 | `integrator_step` | feedback path with its loads | one calibration level: `overshoot_pct` and `settle_ns` after the drive ends, `sum_peak_mv` |
 | `long_record` | whole core, outside CI | 261 fs1 cycles at +0.4 FS: in-band cancellation of stage 1's error with the nominal and the best-fit coefficient |
+| `model_ideal` | the model with ideal parts, no simulator | SNDR at fs2/fs1 = 4 to 64 for a = 1 and a = 2 with its closed-form value, `slope_a1_db_dec`, `slope_a2_db_dec` and `slope_error_a1_db_dec`, `slope_error_a2_db_dec` (model less closed form) |
 
 The trim search runs the calibration's own sequence on counted level differences. Each trial
 resets the integrator for 8 CLK cycles, drives the DAC up (level A) or down (level B) for
@@ -158,6 +160,50 @@ a mismatch sample a bench computes only the figures that a row with samples read
 
 `ota_start`, `level_edge`, `vco_sweep`, `vco_supply`, `vco_code`, `comparator`, `dac` and `bias`
 are block benches for design work; no row reads them.
+
+## Model
+
+`fanmash/model.py` simulates the modulator at fs2 with its errors and noise. Stage 1 is the
+continuous-time integrator over each fs2 interval, with the DAC two CLK cycles after the
+comparator, the stage-1 response to a DAC edge as FIR taps, finite OTA gain as a leak, the
+comparator offset, input-referred noise and clock jitter on every fs2 edge (on the DAC's pulse
+widths and on the ring sampling instants). The two rings integrate the state after stage 2's lag,
+each with its own centre, gain, trim and polynomial bend. A ring stops at zero frequency, and its
+sampled XOR folds above fs2/2 by itself because the phase is integrated and sampled. The trim
+comes from the calibration's own search (`fanmash/trim.py`) on counts at both levels, and the
+output is recombined with an alignment FIR on y1 and read as a Blackman-Harris spectrum. You get
+the SNDR with each error term alone and with all of them from `model.breakdown(params)`, and the
+DC pulse density of y2P - y2N from `model.dc_density`.
+
+An SNDR run records 65536 fs1 periods (6.55 ms) of a -6 dBFS sine at 19.99 kHz and takes about
+1 s of CPU time. With ideal parts the model reads 78.3 dB at fs2 = 80 MHz and a = 2, against 80.8 dB
+from the closed form, because the rings' quantization error is not quite white in band. With every
+term at the tt values of `model.plausible_tt()` it reads 76.3 dB. The table gives each term alone
+(model, `model.breakdown(model.plausible_tt())` on commit 7bd5421).
+
+| Term alone (tt values) | SNDR (dB) |
+|---|---|
+| none | 78.26 |
+| ring gain 0.29% above target at r = 1, trimmed by the search | 79.88 |
+| cubic bend, 0.05% of span over +-1.875 units | 79.02 |
+| OTA gain 76 dB | 77.85 |
+| comparator offset 5 mV | 78.17 |
+| input noise 30 uVrms in 156.25 kHz | 76.97 |
+| clock jitter 10 ps rms | 76.50 |
+| level 0.1% above the unit | 78.75 |
+| stage-1 response 0.13, 0.94, -0.05 scaled to sum to one, aligned | 78.96 |
+| stage-2 lag 33 ns, aligned for 33 ns | 78.48 |
+| all | 76.26 |
+
+The figures move by about 1 dB from one tone to the next, because the rings' quantization error
+is tonal; a term whose figure lies above the ideal one has broken up a tone. The closed form
+(`model.noise_power`) gives the in-band noise with ideal parts. Stage 2's error of 1/12 count^2
+passes through (N/G2)(1 - z^-1)^2 with G2 = 0.75/a, so the SNDR rises 30 dB/dec with fs2/fs1.
+At a = 1 the rings stop or fold wherever the state passes 4/3 units, and the counts that they
+lose are taken over stage 1's own state. The sweep (`model_ideal`) drives 0.85 FS near
+fs1/128, where a = 1 overloads on most sine peaks. Its slope falls to about 6 dB/dec there,
+against 20 dB/dec in section 4 of Maezawa et al., because the mean counts lost stay in band at every
+fs2/fs1.
 
 ## Using it
 
