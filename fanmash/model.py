@@ -453,8 +453,8 @@ def _ring_bits(params, ring, code, states, seen, integrals, jitter):
     offset = lag - math.floor(lag)
     at_boundary = frequency(seen)
     inside = np.full(seen.size - 1, np.inf)
-    if offset > 0:
-        shift = int(math.floor(lag))
+    shift = int(math.floor(lag))
+    if offset > 0 and shift < inside.size:
         inside[shift:] = frequency(states)[:inside.size - shift]
     stopped = np.flatnonzero((np.minimum(at_boundary[:-1], at_boundary[1:]) < 0) | (inside < 0))
     if stopped.size:
