@@ -474,41 +474,13 @@ def _ring_bits(params, ring, code, states, seen, integrals, jitter):
 
 # recombination and spectrum
 
-def alignment_taps(response, lag_periods):
-    """Response taps followed by a delay of lag_periods CLK periods.
-
-    The delay interpolates linearly between its two nearest samples. Its
-    group delay is exact at DC and its error stays below 0.1% of a period
-    up to fs1/64, because that band is 1/512 of fs2.
-    """
-    if not (np.isfinite(lag_periods) and lag_periods >= 0):
-        raise ValueError(f"lag {lag_periods} periods: must not be negative")
-    whole = int(math.floor(lag_periods))
-    fraction = lag_periods - whole
-    delay = np.zeros(whole + 2)
-    delay[whole] = 1 - fraction
-    delay[whole + 1] = fraction
-    taps = np.convolve(np.asarray(response, dtype=float), delay)
-    return np.trim_zeros(taps, "b")
-
-
-def _align(y1, taps):
-    # stands in for the recombination's own alignment until dsp carries one
-    padded = np.concatenate([np.full(taps.size - 1, y1[0]), y1])
-    return np.convolve(padded, taps, "valid")
-
-
 def recombine(params, streams):
     """Output in DAC units at fs2, with y1 carried through the alignment."""
     response = params.alignment_response or params.stage1_response
     lag = params.stage2_lag_s if params.alignment_lag_s is None else params.alignment_lag_s
-    output = dsp.recombine(streams.y1, streams.y2p, streams.y2n, oversampling=params.ratio,
-                           g2=params.g2)
-    taps = alignment_taps(response, lag * params.fs2)
-    if taps.size > 1:
-        moved = _align(streams.y1, taps) - streams.y1
-        output = output + 0.5 * (moved[1:] + moved[:-1])
-    return output
+    taps = dsp.alignment_taps(response, lag * params.fs2)
+    return dsp.recombine(streams.y1, streams.y2p, streams.y2n, oversampling=params.ratio,
+                         g2=params.g2, alignment=taps)
 
 
 def blackman_harris(length):

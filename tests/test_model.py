@@ -179,15 +179,6 @@ def test_folding_trial_does_not_mislead():
 
 # alignment, terms and figures
 
-def test_alignment_taps():
-    taps = model.alignment_taps((0.1, 0.9), 2.64)
-    assert taps.sum() == pytest.approx(1)
-    centroid = np.sum(np.arange(taps.size) * taps)
-    assert centroid == pytest.approx(0.9 + 2.64)
-    with pytest.raises(ValueError):
-        model.alignment_taps((1.0,), -0.5)
-
-
 def test_lag_needs_its_alignment():
     lagged = model.Parameters(stage2_lag_s=33e-9)
     aligned = model.sndr(lagged, ("stage2_lag",), SHORT, cycles=33).sndr_db
