@@ -179,3 +179,76 @@ def stage2_gain_error_pct(difference, level_unit, unit, target):
     if not (level_unit > 0 and unit > 0 and target > 0):
         raise ValueError("levels, unit and target must be positive")
     return 100.0 * (difference * unit / (level_unit * target) - 1)
+
+
+def _running_integral(time, values):
+    """Trapezoidal integral of the waveform from its first point."""
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+
+
+def phase_delay(time, state, edges, low=-25e-9, high=100e-9, step=0.5e-9, least_edges=8):
+    """Delay from a state waveform to a ring's phase.
+
+    Rising edge n of the ring, at t_n, is taken to satisfy
+    n = phi0 + f0 t_n + k S(t_n - tau), where S is the running integral of
+    the state, so the ring's frequency is f0 + k state(t - tau). For each
+    trial tau the fit is linear in phi0, f0 and k; tau is searched on a grid
+    of `step` from low to high and refined by golden section around the
+    grid's best point. Only edges whose delayed instant lies inside the
+    waveform for every trial count, so each trial fits the same edges.
+    Returns (tau in s, k in Hz per unit of the state, rms residual in periods).
+    """
+    time, state = _waveform(time, state)
+    edges = np.asarray(edges, dtype=float)
+    if not (low < high and step > 0):
+        raise ValueError("empty search range")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite 1-D array")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not rising")
+    edges = edges[(edges - high >= time[0]) & (edges - low <= time[-1])]
+    if edges.size < least_edges:
+        raise ValueError(f"only {edges.size} edges inside the waveform for every trial delay")
+
+    integral = _running_integral(time, state)
+    counts = np.arange(edges.size, dtype=float)
+    # centred and scaled columns keep the fit well conditioned
+    offset = edges.mean()
+    scale = edges.max() - edges.min()
+
+    def fit(tau):
+        shifted = np.interp(edges - tau, time, integral)
+        shifted = shifted - shifted.mean()
+        spread = np.max(np.abs(shifted))
+        design = np.column_stack([np.ones(edges.size), (edges - offset) / scale,
+                                  shifted / spread if spread > 0 else shifted])
+        coefficients, _, rank, _ = np.linalg.lstsq(design, counts, rcond=1e-9)
+        if rank < 3:
+            raise ValueError("the state does not move over the edges, so no delay shows")
+        residual = counts - design @ coefficients
+        return float(np.sqrt(np.mean(residual ** 2))), coefficients[2] / spread
+
+    trials = np.arange(low, high + step / 2, step)
+    residuals = [fit(tau)[0] for tau in trials]
+    best = int(np.argmin(residuals))
+    if best in (0, trials.size - 1):
+        raise ValueError(f"best delay at the end of the range {low:.3g} to {high:.3g} s")
+
+    # golden section between the grid's neighbours of the best point
+    ratio = (np.sqrt(5) - 1) / 2
+    left, right = trials[best - 1], trials[best + 1]
+    inner_left = right - ratio * (right - left)
+    inner_right = left + ratio * (right - left)
+    value_left, value_right = fit(inner_left)[0], fit(inner_right)[0]
+    while right - left > 1e-13:
+        if value_left < value_right:
+            right, inner_right, value_right = inner_right, inner_left, value_left
+            inner_left = right - ratio * (right - left)
+            value_left = fit(inner_left)[0]
+        else:
+            left, inner_left, value_left = inner_left, inner_right, value_right
+            inner_right = left + ratio * (right - left)
+            value_right = fit(inner_right)[0]
+    tau = (left + right) / 2
+    residual, gain = fit(tau)
+    return float(tau), float(gain), residual

@@ -175,3 +175,104 @@ def test_missed_edges_stopped_ring_fails():
     instants = 0.1e-6 + 3e-9 + np.arange(145) * 12.5e-9
     with pytest.raises(ValueError):
         measure.missed_edges(time, values, 0.9, instants, np.zeros(144))
+
+
+RING_CENTRE = 20e6
+# 7.5 MHz per state unit of 0.4 V
+RING_GAIN = 7.5e6 / 0.4
+
+
+def held_level(time, start=500e-9, ramp=100e-9, level=0.4, offset=3e-3):
+    """Reset offset, one fs1 period of ramp, then a ringing approach to the level."""
+    rising = np.clip((time - start) / ramp, 0, 1) * level
+    after = np.maximum(time - start - ramp, 0)
+    ringing = 0.03 * level * np.exp(-after / 15e-9) * np.sin(2 * np.pi * after / 40e-9)
+    return offset + rising + np.where(time > start + ramp, ringing, 0.0)
+
+
+def ring_edges(time, state, gain, delay, centre=RING_CENTRE):
+    """Rising edges of a ring whose frequency is centre + gain * state(t - delay)."""
+    fine = np.arange(time[0] - 200e-9, time[-1], 1e-11)
+    delayed = np.interp(fine - delay, time, state)
+    phase = centre * (fine - fine[0]) + gain * np.concatenate(
+        [[0.0], np.cumsum(np.diff(fine) * (delayed[1:] + delayed[:-1]) / 2)])
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    edges = np.interp(whole, phase, fine)
+    return edges[edges >= time[0]]
+
+
+def lag_case(gain, delay, duration=1.2e-6):
+    time = np.arange(0, duration, 1e-10)
+    state = held_level(time)
+    return time, state, ring_edges(time, state, gain, delay)
+
+
+@pytest.mark.parametrize("gain", [RING_GAIN, -RING_GAIN], ids=["ring_p", "ring_n"])
+@pytest.mark.parametrize("delay", [0.0, 20e-9, 33e-9])
+def test_phase_delay_known(gain, delay):
+    time, state, edges = lag_case(gain, delay)
+    tau, k, residual = measure.phase_delay(time, state, edges)
+    print(f"  delay {delay * 1e9:.1f} ns, gain {gain:+.4g}: {tau * 1e9:.3f} ns, "
+          f"k {k:+.4g}, residual {residual:.2e}")
+    assert tau == pytest.approx(delay, abs=0.3e-9)
+    assert k == pytest.approx(gain, rel=0.01)
+    assert residual < 1e-3
+
+
+def test_phase_delay_negative():
+    # a ring that leads its state reads a negative delay, not its magnitude
+    time, state, edges = lag_case(RING_GAIN, -8e-9)
+    tau, _, _ = measure.phase_delay(time, state, edges)
+    assert tau == pytest.approx(-8e-9, abs=0.3e-9)
+
+
+def test_phase_delay_not_halved_or_doubled():
+    time, state, short = lag_case(-RING_GAIN, 16.5e-9)
+    _, _, long = lag_case(-RING_GAIN, 33e-9)
+    tau_short, _, _ = measure.phase_delay(time, state, short)
+    tau_long, _, _ = measure.phase_delay(time, state, long)
+    assert tau_short == pytest.approx(16.5e-9, abs=0.3e-9)
+    assert tau_long == pytest.approx(33e-9, abs=0.3e-9)
+
+
+def test_phase_delay_with_edge_jitter():
+    time, state, edges = lag_case(RING_GAIN, 33e-9)
+    jittered = edges + np.random.default_rng(7).normal(0, 20e-12, edges.size)
+    tau, _, residual = measure.phase_delay(time, state, jittered)
+    assert tau == pytest.approx(33e-9, abs=0.3e-9)
+    # 20 ps at 20 MHz is 4e-4 of a period
+    assert 2e-4 < residual < 8e-4
+
+
+def test_phase_delay_garbled():
+    time, state, edges = lag_case(RING_GAIN, 20e-9)
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, edges[-7:])
+    bad = state.copy()
+    bad[300] = np.nan
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, bad, edges)
+    bad = edges.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, bad)
+    shuffled = time.copy()
+    shuffled[[100, 101]] = shuffled[[101, 100]]
+    with pytest.raises(ValueError):
+        measure.phase_delay(shuffled, state, edges)
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, edges[::-1])
+
+
+def test_phase_delay_flat_state_fails():
+    time = np.arange(0, 1.2e-6, 1e-10)
+    state = np.full_like(time, 0.2)
+    edges = ring_edges(time, state, RING_GAIN, 20e-9)
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, edges)
+
+
+def test_phase_delay_outside_range_fails():
+    time, state, edges = lag_case(RING_GAIN, 60e-9)
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, edges, low=-10e-9, high=40e-9)
