@@ -102,12 +102,15 @@ def _next_trial(count, low, high, target, fixed, top):
     """Predicted code, strictly inside the open bracket."""
     c_low = count(low)
     if high is None:
-        # gain proportional to fixed + code from the one point below target
-        guess = (fixed + low) * target / max(c_low, 1) - fixed
-        upper = top
-    else:
-        # secant between the bracket's ends
-        c_high = count(high)
-        guess = low + (target - c_low) * (high - low) / (c_high - c_low)
-        upper = high - 1
-    return int(min(max(math.floor(guess), low + 1), upper))
+        return predicted_code(low, c_low, target, fixed, top)
+
+    # secant between the bracket's ends
+    c_high = count(high)
+    guess = low + (target - c_low) * (high - low) / (c_high - c_low)
+    return int(min(max(math.floor(guess), low + 1), high - 1))
+
+
+def predicted_code(low, c_low, target=TARGET, fixed=PREDICTION_FIXED_UNITS, top=(1 << BITS) - 1):
+    """Next code above low from its count alone, taking the gain as proportional to fixed + code."""
+    guess = (fixed + low) * target / max(c_low, 1) - fixed
+    return int(min(max(math.floor(guess), low + 1), top))

@@ -193,3 +193,29 @@ def test_first_trial_is_lowest_gain():
     code, _, _ = trim.search(measure)
     assert calls[0] == (0, 0)
     assert max(p for p, _ in calls) <= code + 1
+
+
+def test_predicted_code_known():
+    # 32.3 * 12288 / 4500 - 32.3 = 55.9
+    assert trim.predicted_code(0, 4500) == 55
+    # a count above the target still moves up by one, a tiny one stops at the top
+    assert trim.predicted_code(0, 13000) == 1
+    assert trim.predicted_code(0, 100) == 127
+    assert trim.predicted_code(20, 4500) == 110
+
+
+@pytest.mark.parametrize("gain", [0.7, 1.0, 1.6])
+def test_second_trial_is_the_prediction(gain):
+    trials = []
+    measure = linear_counts(gain)
+
+    def recorded(code_p, code_n):
+        trials.append((code_p, code_n))
+        return measure(code_p, code_n)
+
+    trim.search(recorded)
+    first = sum(measure(0, 0))
+    predicted = trim.predicted_code(0, first)
+    print(f"gain {gain}: count at code 0 {first}, trials {trials}")
+    assert trials[0] == (0, 0)
+    assert trials[1] == (predicted, predicted + 1)
