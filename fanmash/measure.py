@@ -186,7 +186,8 @@ def _running_integral(time, values):
     return np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
 
 
-def phase_delay(time, state, edges, low=-25e-9, high=100e-9, step=0.5e-9, least_edges=8):
+def phase_delay(time, state, edges, low=-25e-9, high=100e-9, step=0.5e-9, skip=None,
+                least_edges=8):
     """Delay from a state waveform to a ring's phase.
 
     Rising edge n of the ring, at t_n, is taken to satisfy
@@ -196,6 +197,11 @@ def phase_delay(time, state, edges, low=-25e-9, high=100e-9, step=0.5e-9, least_
     of `step` from low to high and refined by golden section around the
     grid's best point. Only edges whose delayed instant lies inside the
     waveform for every trial count, so each trial fits the same edges.
+
+    Edges inside skip = (start, stop) keep their place in the count but are
+    left out of the fit. Where the state steps and the ring's response is
+    not a pure delay, skipping the step leaves the phase offset between the
+    settled stretches, so tau is the response's mean delay.
     Returns (tau in s, k in Hz per unit of the state, rms residual in periods).
     """
     time, state = _waveform(time, state)
@@ -207,11 +213,21 @@ def phase_delay(time, state, edges, low=-25e-9, high=100e-9, step=0.5e-9, least_
     if np.any(np.diff(edges) <= 0):
         raise ValueError("edges are not rising")
     edges = edges[(edges - high >= time[0]) & (edges - low <= time[-1])]
+    counts = np.arange(edges.size, dtype=float)
+    if skip is not None:
+        if not skip[0] < skip[1]:
+            raise ValueError("empty skipped span")
+        before = np.count_nonzero(edges < skip[0])
+        after = np.count_nonzero(edges > skip[1])
+        if min(before, after) < 3:
+            raise ValueError(f"{before} edges before and {after} after the skipped span, "
+                             "at least 3 each")
+        kept = (edges < skip[0]) | (edges > skip[1])
+        edges, counts = edges[kept], counts[kept]
     if edges.size < least_edges:
         raise ValueError(f"only {edges.size} edges inside the waveform for every trial delay")
 
     integral = _running_integral(time, state)
-    counts = np.arange(edges.size, dtype=float)
     # centred and scaled columns keep the fit well conditioned
     offset = edges.mean()
     scale = edges.max() - edges.min()

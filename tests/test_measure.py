@@ -190,10 +190,17 @@ def held_level(time, start=500e-9, ramp=100e-9, level=0.4, offset=3e-3):
     return offset + rising + np.where(time > start + ramp, ringing, 0.0)
 
 
-def ring_edges(time, state, gain, delay, centre=RING_CENTRE):
-    """Rising edges of a ring whose frequency is centre + gain * state(t - delay)."""
+def ring_edges(time, state, gain, delay, centre=RING_CENTRE, pole=0.0):
+    """Rising edges of a ring whose frequency is centre + gain * state(t - delay).
+
+    With a pole, the delayed state passes a first-order low-pass of that time constant.
+    """
     fine = np.arange(time[0] - 200e-9, time[-1], 1e-11)
     delayed = np.interp(fine - delay, time, state)
+    if pole:
+        weight = 1 - np.exp(-1e-11 / pole)
+        for index in range(1, delayed.size):
+            delayed[index] = delayed[index - 1] + weight * (delayed[index] - delayed[index - 1])
     phase = centre * (fine - fine[0]) + gain * np.concatenate(
         [[0.0], np.cumsum(np.diff(fine) * (delayed[1:] + delayed[:-1]) / 2)])
     whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
@@ -276,3 +283,28 @@ def test_phase_delay_outside_range_fails():
     time, state, edges = lag_case(RING_GAIN, 60e-9)
     with pytest.raises(ValueError):
         measure.phase_delay(time, state, edges, low=-10e-9, high=40e-9)
+
+
+@pytest.mark.parametrize("gain", [RING_GAIN, -RING_GAIN], ids=["ring_p", "ring_n"])
+def test_phase_delay_skipping_the_step_gives_mean_delay(gain):
+    # 10 ns of delay and a 25 ns pole delay the phase by 35 ns once settled
+    time = np.arange(0, 1.6e-6, 1e-10)
+    state = held_level(time)
+    edges = ring_edges(time, state, gain, 10e-9, pole=25e-9)
+    tau, k, residual = measure.phase_delay(time, state, edges, skip=(500e-9, 800e-9))
+    whole, _, whole_residual = measure.phase_delay(time, state, edges)
+    print(f"  skipped {tau * 1e9:.3f} ns, residual {residual:.2e}; "
+          f"whole {whole * 1e9:.3f} ns, residual {whole_residual:.2e}")
+    assert tau == pytest.approx(35e-9, abs=0.3e-9)
+    assert k == pytest.approx(gain, rel=0.01)
+    assert residual < 2e-4 < whole_residual
+
+
+def test_phase_delay_skip_needs_edges_either_side():
+    time, state, edges = lag_case(RING_GAIN, 20e-9)
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, edges, skip=(500e-9, 1.1e-6))
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, edges, skip=(0, 600e-9))
+    with pytest.raises(ValueError):
+        measure.phase_delay(time, state, edges, skip=(600e-9, 500e-9))
