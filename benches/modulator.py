@@ -378,6 +378,71 @@ def search(core):
     return code, split, difference, held
 
 
+# The lag transient holds the integrator in reset until edge LAG_START, so
+# each ring runs about 8 periods at its centre after the 150 ns that its
+# start-up takes. The fit skips the ring edges from the drive's start until
+# LAG_SETTLE after its end, about six time constants of the trim mirrors'
+# gate nodes, because the path is a low-pass and not a pure delay; the
+# settled phase offset gives its mean delay, which is what a fixed alignment
+# sees in band. The hold then leaves about 6 periods of the slower ring.
+LAG_START = 40
+LAG_HOLD_EDGES = 56
+LAG_SETTLE = 150e-9
+LAG_FIT_FROM = 150e-9
+LAG_SEARCH = (-25e-9, 100e-9)
+
+
+def lag_run(core, code):
+    """Both rings at one code: reset, one fs1 period of drive to level A, hold."""
+    core.set_controls(merge(START, level_events(LAG_START, 1)))
+    core.set_trim(code, code)
+    core.set_input(0.0)
+    stop = edge(LAG_START + HOLD_EDGE + LAG_HOLD_EDGES)
+    return core.transient(stop, ["rp", "rn", "outp", "outn"])
+
+
+def lag_skip(start=LAG_START):
+    """Span of ring edges left out of the fit: the drive and its settling."""
+    return edge(start + 3), edge(start + 3 + FS1_EDGES) + LAG_SETTLE
+
+
+def ring_lags(data, threshold, skip, start=LAG_FIT_FROM, search=LAG_SEARCH):
+    """Delay from the state outp - outn to each ring's phase.
+
+    Ring P must speed up with the state and ring N slow down; a gain of the
+    wrong sign means swapped or dead rings and fails.
+    """
+    state = data["outp"] - data["outn"]
+    figures = {}
+    residuals = []
+    for ring, sign in (("p", 1), ("n", -1)):
+        edges = measure.rising_edges(data["time"], data[f"r{ring}"], threshold)
+        tau, gain, residual = measure.phase_delay(data["time"], state, edges[edges >= start],
+                                                  *search, skip=skip)
+        if gain * sign <= 0:
+            raise ValueError(f"ring {ring.upper()} gain {gain:+.4g} Hz/V has the wrong sign")
+        progress(f"  ring {ring.upper()}: lag {tau * 1e9:.3f} ns, gain {gain / 1e6:+.3f} MHz/V, "
+                 f"residual {residual:.2e} periods")
+        figures[f"lag_{ring}_ns"] = tau * 1e9
+        figures[f"gain_{ring}_mhz_per_v"] = gain / 1e6
+        residuals.append(residual)
+    figures["lag_ns"] = (figures["lag_p_ns"] + figures["lag_n_ns"]) / 2
+    figures["lag_fit_residual"] = max(residuals)
+    return figures
+
+
+def stage2_lag(core):
+    """Lag at the code that the search's first trial predicts."""
+    progress("first trial of the search, both rings at code 0")
+    difference, _, _ = calibration_run(core, 0, 0, PREDICTION_WINDOW_EDGES)
+    # the search keeps code 0 when code 0 already counts above the target
+    code = 0 if difference > trim.TARGET else trim.predicted_code(0, difference)
+    progress(f"C_A - C_B = {difference} at code 0, predicted code {code}")
+    figures = {"trim_code": code}
+    figures.update(ring_lags(lag_run(core, code), core.vdd / 2, lag_skip()))
+    return figures
+
+
 def conversion_run(core, differential, frequency, fs1_cycles, edges=True):
     """Run conversion and return the three streams, one value per fs2 interval.
 
@@ -569,7 +634,7 @@ def report(figures, core, started):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["dc_pos", "dc_neg", "sine", "calibration", "linearity",
-                                          "startup", "long_record"])
+                                          "startup", "long_record", "stage2_lag"])
     args = parser.parse_args()
     header, netlist, run_dir = signoff_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -577,12 +642,16 @@ def main():
     started = time.process_time()
     sampled = bool(os.environ.get("SIGNOFF_SEED"))
 
-    circuit = "calibration" if args.bench in ("calibration", "linearity") else "core"
+    circuit = "calibration" if args.bench in ("calibration", "linearity", "stage2_lag") else "core"
     progress(f"{args.bench}: loading the {circuit} circuit at {os.environ.get('SIGNOFF_CORNER')}")
     core = Core(run_dir, vdd, vddd, header, netlist, circuit)
 
     if args.bench == "startup":
         report(startup_run(core), core, started)
+        return
+
+    if args.bench == "stage2_lag":
+        report(stage2_lag(core), core, started)
         return
 
     progress("trim search")

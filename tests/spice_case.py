@@ -46,3 +46,13 @@ def run_case(tmp_path, case, script, script_text, deck_edit=None):
                re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)}
     print(f"  exit {result.returncode}, figures {figures}")
     return result.returncode, figures, deck
+
+
+def run_deck(tmp_path, deck):
+    """Run a case deck as it stands in tmp_path; return ngspice's result."""
+    path = tmp_path / "case.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    print(f"  ngspice exit {result.returncode}")
+    return result
