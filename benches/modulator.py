@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from fanmash import dsp, ideal, measure, trim               # noqa: E402
+from fanmash import dsp, ideal, measure, model, trim               # noqa: E402
 from fanmash.ngspice import Session, progress, signoff_environment   # noqa: E402
 
 # A 1 ns step limit left +-1.5% of numerical error on single ring periods;
@@ -271,7 +271,8 @@ HOLD_EDGE = 12
 def calibration_run(core, code_p, code_n, window=WINDOW_EDGES):
     """Counts at levels A and B, scaled to the 16384-cycle window.
 
-    Runs are kept by code, temperature and supply, so a repeated setting is
+    Returns C_A - C_B, the held levels, each ring's part of C_A - C_B and
+    each ring's count at each level. Runs are kept by code, temperature and supply, so a repeated setting is
     not simulated twice.
     """
     key = (code_p, code_n, core.temperature, core.vdd, window)
@@ -304,7 +305,7 @@ def _calibration_transient(core, code_p, code_n, window):
         states[level] = float(np.mean(data["outp"][inside] - data["outn"][inside]))
     # each ring's part of C_A - C_B
     parts = (counts["ap"] - counts["bp"], counts["bn"] - counts["an"])
-    return sum(parts), states, parts
+    return sum(parts), states, parts, counts
 
 
 SWEEP_CYCLES = (-15, -11, -7, -4, 0, 4, 7, 11, 15)
@@ -321,7 +322,7 @@ def sweep_window(cycles):
     return math.ceil(3 / floor / CLOCK_PERIOD - 1e-9)
 
 
-def linearity_sweep(core, code, split):
+def linearity_sweep(core, code, split, sweep=SWEEP_CYCLES):
     """Ring frequencies at held states from -1.875 to +1.875 units.
 
     Each state is made as the calibration makes its levels, with a drive of
@@ -330,7 +331,7 @@ def linearity_sweep(core, code, split):
     core.set_trim(code, code + split)
     core.set_input(0.0)
     points = []
-    for cycles in SWEEP_CYCLES:
+    for cycles in sweep:
         start = 2
         hold = start + 4 + abs(cycles)
         core.set_controls(merge(START, level_events(start, int(cycles > 0), abs(cycles))))
@@ -378,7 +379,7 @@ def search(core):
 
     def measure_codes(code_p, code_n):
         window = PREDICTION_WINDOW_EDGES if code_p == code_n == 0 else WINDOW_EDGES
-        difference, states, parts = calibration_run(core, code_p, code_n, window)
+        difference, states, parts, _ = calibration_run(core, code_p, code_n, window)
         progress(f"  codes {code_p}/{code_n}: C_A - C_B = {difference} ({parts[0]} + "
                  f"{parts[1]}), levels {states['a']:+.5f} and {states['b']:+.5f} V")
         held.update(states)
@@ -444,12 +445,15 @@ def ring_lags(data, threshold, skip, start=LAG_FIT_FROM, search=LAG_SEARCH):
 def stage2_lag(core):
     """Lag at the code that the search's first trial predicts."""
     progress("first trial of the search, both rings at code 0")
-    difference, _, _ = calibration_run(core, 0, 0, PREDICTION_WINDOW_EDGES)
+    difference = calibration_run(core, 0, 0, PREDICTION_WINDOW_EDGES)[0]
     # the search keeps code 0 when code 0 already counts above the target
     code = 0 if difference > trim.TARGET else trim.predicted_code(0, difference)
     progress(f"C_A - C_B = {difference} at code 0, predicted code {code}")
     figures = {"trim_code": code}
     figures.update(ring_lags(lag_run(core, code), core.vdd / 2, lag_skip()))
+
+    # the recombination reads y2P - y2N, so the two rings' mean lag counts
+    figures["lag_error_ns"] = figures["lag_ns"] - dsp.STAGE2_LAG_S * 1e9
     return figures
 
 
@@ -506,12 +510,14 @@ RECORD_LEVEL_FS = 0.25
 RECORD_PERIODS = 16
 
 
-def conversion_record(core, periods=RECORD_PERIODS):
+def conversion_record(core, periods=RECORD_PERIODS, rings=False):
     """State and DAC drive of a conversion on the calibration path.
 
     The bench drives the DAC decision with a dithered first-order pattern for
     a DC input of RECORD_LEVEL_FS, switching where the retiming flop would, so
     the integrator sees conversion with its input and DAC both connected.
+    With rings, the saved waveforms of the state and both ring outputs
+    follow.
     """
     pattern = ideal.first_stage_drive(RECORD_LEVEL_FS * 0.8, periods)
     first = 7
@@ -522,12 +528,14 @@ def conversion_record(core, periods=RECORD_PERIODS):
     core.set_controls(events)
     core.set_input(RECORD_LEVEL_FS * FULL_SCALE_V)
     stop = edge(first + FS1_EDGES * periods) + 1e-9
-    data = core.transient(stop, ["outp", "outn"])
+    data = core.transient(stop, ["outp", "outn"] + (["rp", "rn"] if rings else []))
 
     # intervals from the second period on, bounded where the DAC switches
     skip = FS1_EDGES
     starts = edge(first + np.arange(skip, FS1_EDGES * periods + 1)) + 300e-12
     drive = np.repeat(pattern, FS1_EDGES)[skip:]
+    if rings:
+        return interval_states(core, data, starts), drive, data
     return interval_states(core, data, starts), drive
 
 
@@ -564,7 +572,7 @@ def calibration_figures(core, code, split, difference, states, sampled):
         return figures
 
     progress("mid code, untrimmed")
-    untrimmed, _, _ = calibration_run(core, 64, 64, UNTRIMMED_WINDOW_EDGES)
+    untrimmed = calibration_run(core, 64, 64, UNTRIMMED_WINDOW_EDGES)[0]
     figures["untrimmed_error_pct"] = 100.0 * (untrimmed / trim.TARGET - 1)
 
     # same code across the supply range, no recalibration
@@ -574,7 +582,7 @@ def calibration_figures(core, code, split, difference, states, sampled):
         if abs(supply - nominal) < 1e-6:
             continue
         core.set_supply(supply)
-        moved, _, _ = calibration_run(core, code, code + split)
+        moved = calibration_run(core, code, code + split)[0]
         error = 100.0 * (moved / trim.TARGET - 1)
         progress(f"at {supply:g} V: C_A - C_B = {moved}, gain error {error:+.3f} %")
         worst = max(worst, error, key=abs)
@@ -585,7 +593,7 @@ def calibration_figures(core, code, split, difference, states, sampled):
     # because a temperature changed inside one session gave a false -21% at -20 K
     for name, shift in (("drift_hot_pct", 20), ("drift_cold_pct", -20)):
         moved_core = core.at_temperature(core.temperature + shift)
-        moved, _, _ = calibration_run(moved_core, code, code + split)
+        moved = calibration_run(moved_core, code, code + split)[0]
         figures[name] = 100.0 * (moved / difference - 1)
         progress(f"at {moved_core.temperature:g} C: C_A - C_B = {moved}")
         core.runs += moved_core.runs
@@ -638,6 +646,35 @@ def startup_run(core, stop=5.5e-6):
     return {"settle_us": max([settled] + running) * 1e6,
             "cm_settle_us": settled * 1e6,
             "rings_running_us": max(running) * 1e6}
+
+
+def model_density(core, code, split, states, unit, taps, level_fs):
+    """The model's mean y2P - y2N for this record's input, on the run's own parameters.
+
+    Each ring's centre and gain at the kept setting come from the search's
+    trials at both levels, the unit and the stage-1 response from the
+    record's regression. The comparator offset is not measured here and
+    stays at zero.
+    """
+    level = (states["a"] - states["b"]) / 2 / unit
+    rings = []
+    for index, (ring, kept) in enumerate((("p", code), ("n", code + split))):
+        trial = next(result for key, result in core.levels.items()
+                     if key[index] == kept)
+        counts = trial[3]
+        fast, slow = (("a", "b") if ring == "p" else ("b", "a"))
+        high = counts[fast + ring] / (2 * model.COUNT_CYCLES * CLOCK_PERIOD)
+        low = counts[slow + ring] / (2 * model.COUNT_CYCLES * CLOCK_PERIOD)
+        rings.append(((high + low) / 2, (high - low) / (2 * level)))
+
+    nominal = model.Parameters()
+    ratio = (nominal.trim_fixed + np.array([code, code + split])) / nominal.trim_span
+    params = model.Parameters(
+        centre_hz=tuple(centre for centre, _ in rings),
+        gain_hz_per_unit=tuple(gain / r for (_, gain), r in zip(rings, ratio)),
+        stage1_response=tuple(float(tap) for tap in taps[:4] / taps[:4].sum()),
+        level_error=level - 1)
+    return model.dc_density(params, level_fs, code, split)
 
 
 def long_record_figures(y1, y2p, y2n, states, level_fs, alignment=dsp.ALIGNMENT):
@@ -739,6 +776,13 @@ def main():
     else:
         figures["error_pct_fs"] = dsp.dc_error_pct_fs(decimated, level_fs)
         figures["density"] = float(np.mean(y2p[-512:]) - np.mean(y2n[-512:]))
+        if not sampled:
+            # pulse density in % of its full scale, one pulse per CLK cycle
+            taps, _ = measure.conversion_response(record, drive)
+            unit = figures["conversion_unit_v"]
+            figures["density_model"] = model_density(core, code, split, states, unit, taps,
+                                                     level_fs)
+            figures["density_error_pct_fs"] = 100 * (figures["density_model"] - figures["density"])
         figures["y1_mean"] = float(np.mean(y1[-512:]))
     if not sampled:
         if args.bench in ("dc_pos", "dc_neg"):

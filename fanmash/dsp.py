@@ -8,17 +8,20 @@ OVERSAMPLING = 8        # fs2 / fs1
 G2 = 0.375              # target y2P - y2N density per state unit
 FULL_SCALE = 0.8        # DAC units at 1.2 V differential peak
 
-# Provisional until the block benches set them. Both come from the long records of the
-# extracted design (VCO core extracted, every other block its schematic) in the design
-# review, review of the extracted design, T12 and T13. The response is the state change per
-# fs2 interval regressed on the DAC drive of the edge's interval and the next two, at each
-# corner. The lag is 33 ns at 80 MHz, where stage 2 followed the state 33.0, 33.5 and 36.0 ns
-# late at tt, ss_cold and ff_hot.
-CORNER_RESPONSES = {"tt": (0.13, 0.94, -0.05),
-                    "ss_cold": (0.25, 0.65, 0.09),
-                    "ff_hot": (-0.11, 1.43, -0.33)}
+# Alignment, fixed for every corner and taken from block benches on the
+# extracted VCO core. The stage-1 response is the share of a DAC step that
+# lands in each fs2 interval from the step on, regressed on the conversion
+# record of the calibration bench's sequence (code 64, commit 9aa5b63). The
+# lag is the middle of the range that stage2_lag read from the state to the
+# ring phase at the CI corners (28.1 ns at ss_cold to 36.9 ns at ff_hot, on
+# commit 8dfa7ec); that range is wider than a fixed alignment can follow,
+# which doc/failures.rst records.
+CORNER_RESPONSES = {"tt": (0.1872, 0.85491, -0.03108, -0.00948),
+                    "ss_cold": (0.28471, 0.63227, 0.08328, -0.00095),
+                    "ff_hot": (-0.05341, 1.3549, -0.30673, 0.00597)}
 STAGE1_RESPONSE = tuple(float(tap) for tap in np.mean(list(CORNER_RESPONSES.values()), axis=0))
-STAGE2_LAG_PERIODS = 2.64
+STAGE2_LAG_S = 32.5e-9
+STAGE2_LAG_PERIODS = STAGE2_LAG_S * 80e6
 
 
 def _bits(stream, name, allowed):

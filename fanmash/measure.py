@@ -352,3 +352,4 @@ def phase_delay(time, state, edges, low=-25e-9, high=100e-9, step=0.5e-9, skip=N
     tau = (left + right) / 2
     residual, gain = fit(tau)
     return float(tau), float(gain), residual
+

@@ -7,6 +7,10 @@ from fanmash import dsp, ideal, measure
 
 LEVEL = 0.4
 IDEAL = (1.0,)
+# a stage-1 response and a stage-2 lag of the size the transistors show, held
+# here so that the known answers do not move with the product's alignment
+LATE_RESPONSE = (0.09, 1.0067, -0.0967)
+LATE_LAG = 2.64
 
 
 def record(periods, lag=0.0, response=IDEAL, ring_gain=7.5e6, with_states=False):
@@ -67,13 +71,13 @@ def test_delayed_means_on_a_ramp():
 def test_ideal_states_follow_the_response():
     response = dsp.CORNER_RESPONSES["ff_hot"]
     y1, _, _, states = record(40, response=response, with_states=True)
-    drive = np.convolve(np.concatenate([[1.0, 1.0], y1]), response, mode="valid")
+    drive = np.convolve(np.concatenate([np.ones(len(response) - 1), y1]), response, mode="valid")
     assert np.allclose(np.diff(states), (LEVEL * dsp.FULL_SCALE - drive) / dsp.OVERSAMPLING)
 
 
 def test_only_the_matching_alignment_cancels():
-    response = dsp.STAGE1_RESPONSE
-    lag = dsp.STAGE2_LAG_PERIODS
+    response = LATE_RESPONSE
+    lag = LATE_LAG
     taps = dsp.alignment_taps(response, lag)
     late = record(517, lag, response)
     matched = dsp.cancellation_bins(*late, LEVEL, alignment=taps)
