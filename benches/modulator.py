@@ -648,19 +648,18 @@ def startup_run(core, stop=5.5e-6):
             "rings_running_us": max(running) * 1e6}
 
 
-def model_density(core, code, split, states, unit, taps, level_fs):
-    """The model's mean y2P - y2N for this record's input, on the run's own parameters.
+def run_parameters(core, code, split, states, unit, taps, lag_s=0.0):
+    """Model parameters from this run's own trials and conversion record.
 
     Each ring's centre and gain at the kept setting come from the search's
     trials at both levels, the unit and the stage-1 response from the
-    record's regression. The comparator offset is not measured here and
-    stays at zero.
+    record's regression. The comparator offset, noise and OTA gain are not
+    measured by a whole-core bench and stay ideal.
     """
     level = (states["a"] - states["b"]) / 2 / unit
     rings = []
     for index, (ring, kept) in enumerate((("p", code), ("n", code + split))):
-        trial = next(result for key, result in core.levels.items()
-                     if key[index] == kept)
+        trial = next(result for key, result in core.levels.items() if key[index] == kept)
         counts = trial[3]
         fast, slow = (("a", "b") if ring == "p" else ("b", "a"))
         high = counts[fast + ring] / (2 * model.COUNT_CYCLES * CLOCK_PERIOD)
@@ -669,12 +668,25 @@ def model_density(core, code, split, states, unit, taps, level_fs):
 
     nominal = model.Parameters()
     ratio = (nominal.trim_fixed + np.array([code, code + split])) / nominal.trim_span
-    params = model.Parameters(
+    return model.Parameters(
         centre_hz=tuple(centre for centre, _ in rings),
         gain_hz_per_unit=tuple(gain / r for (_, gain), r in zip(rings, ratio)),
         stage1_response=tuple(float(tap) for tap in taps[:4] / taps[:4].sum()),
-        level_error=level - 1)
-    return model.dc_density(params, level_fs, code, split)
+        level_error=level - 1,
+        stage2_lag_s=lag_s,
+        alignment_response=dsp.STAGE1_RESPONSE,
+        alignment_lag_s=dsp.STAGE2_LAG_S)
+
+
+def model_record(params, code, split, level_fs, periods):
+    """The model's streams for a DC conversion record as long as the transistors'."""
+    warmup = CONVERSION_WARMUP * FS1_EDGES
+    length = FS1_EDGES * periods + 22
+    inputs = np.full(FS1_EDGES * (CONVERSION_WARMUP + periods + 3), level_fs * dsp.FULL_SCALE)
+    streams = model.simulate(params, inputs, (code, code + split))
+    stop = warmup + length
+    return (streams.y1[warmup:stop], streams.y2p[warmup:stop], streams.y2n[warmup:stop],
+            streams.states[warmup:stop + 1])
 
 
 def long_record_figures(y1, y2p, y2n, states, level_fs, alignment=dsp.ALIGNMENT):
@@ -756,7 +768,7 @@ def main():
         # keep the streams in the run folder for the figures made after the run
         np.savez(os.path.join(run_dir, "streams.npz"), y1=y1, y2p=y2p, y2n=y2n, states=record,
                  drive=drive, code=code, split=split, difference=difference,
-                 level_a=states["a"], level_b=states["b"], level_fs=0.4)
+                 level_a=states["a"], level_b=states["b"], level_fs=level_fs)
     decimated = dsp.decimate(dsp.recombine(y1, y2p, y2n))
 
     figures = {"trim_code": code, "trim_split": split,
@@ -770,6 +782,18 @@ def main():
 
     if args.bench == "long_record":
         figures.update(long_record_figures(y1, y2p, y2n, record, level_fs))
+
+        # the model on this record's length and parameters, with the lag that
+        # the record's own stage-2 term follows
+        taps, _ = measure.conversion_response(record, drive)
+        lag_s = (figures["alignment_error_periods"] + dsp.STAGE2_LAG_PERIODS) * CLOCK_PERIOD
+        params = run_parameters(core, code, split, states, figures["conversion_unit_v"], taps,
+                                lag_s)
+        modelled = long_record_figures(*model_record(params, code, split, level_fs, periods),
+                                       level_fs)
+        figures.update({f"model_{name}": value for name, value in modelled.items()})
+        figures["model_difference_db"] = (figures["model_cancellation_bins_db"]
+                                          - figures["cancellation_bins_db"])
     elif args.bench == "sine":
         figures["amplitude_error_pct_fs"] = dsp.sine_amplitude_error_pct_fs(
             decimated[-64:], 1 / 64, level_fs)
@@ -779,9 +803,8 @@ def main():
         if not sampled:
             # pulse density in % of its full scale, one pulse per CLK cycle
             taps, _ = measure.conversion_response(record, drive)
-            unit = figures["conversion_unit_v"]
-            figures["density_model"] = model_density(core, code, split, states, unit, taps,
-                                                     level_fs)
+            params = run_parameters(core, code, split, states, figures["conversion_unit_v"], taps)
+            figures["density_model"] = model.dc_density(params, level_fs, code, split)
             figures["density_error_pct_fs"] = 100 * (figures["density_model"] - figures["density"])
         figures["y1_mean"] = float(np.mean(y1[-512:]))
     if not sampled:

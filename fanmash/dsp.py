@@ -19,7 +19,8 @@ FULL_SCALE = 0.8        # DAC units at 1.2 V differential peak
 CORNER_RESPONSES = {"tt": (0.1872, 0.85491, -0.03108, -0.00948),
                     "ss_cold": (0.28471, 0.63227, 0.08328, -0.00095),
                     "ff_hot": (-0.05341, 1.3549, -0.30673, 0.00597)}
-STAGE1_RESPONSE = tuple(float(tap) for tap in np.mean(list(CORNER_RESPONSES.values()), axis=0))
+_MEAN_RESPONSE = np.mean(list(CORNER_RESPONSES.values()), axis=0)
+STAGE1_RESPONSE = tuple(float(tap) for tap in _MEAN_RESPONSE / _MEAN_RESPONSE.sum())
 STAGE2_LAG_S = 32.5e-9
 STAGE2_LAG_PERIODS = STAGE2_LAG_S * 80e6
 
