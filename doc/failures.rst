@@ -307,19 +307,7 @@ Ring edges lost by the quantizer
    mismatch samples. Stage 2 fits best one to two CLK periods behind the state, and an ideal
    run with stage 2 delayed by two periods spreads the 64-cycle mean to +-0.9% FS, against
    +-0.5% without the delay; the recombination does not align the streams for that lag yet.
-   The long records were rerun on the comparator (Sine amplitude against the search's history
-   The ``sine`` row read +0.30% FS in the CI run of 1ce37e2 and +1.68% FS in that of 846f669,
-   with the same netlists and the same kept code 55; the searches differed only in their earlier
-   trials (four trials before, three now, the first over 20 cycles). Each transient starts from
-   an operating point that ngspice begins from the last solution, and the stage-2 flops have no
-   reset, so the conversion may start from another state of the flops and rings; with the
-   streams not aligned for stage 2's lag, the recombined output keeps a part of that start. Not
-   tested. The same CI run showed the sine bench printing a conversion unit of 0.277 V with 9.3
-   mV of residual: the regression takes the input as a constant, which a sine is not. No row read
-   it; the bench now takes the unit from DC records only and gives the sine's peak state in the
-   calibration level's unit.
-
-Stage-2 cancellation in the long records).
+   The long records were rerun on the comparator (Stage-2 cancellation in the long records).
 
 DC mean against the record's cut
    To shorten CI, a ``dc_pos`` run at tt on commit 6d4b278, with the bench edited to warm up for
@@ -353,6 +341,36 @@ Stage-2 cancellation in the long records
    runs). The fix is to align the streams in the recombination for the measured lag from DAC
    edge to ring frequency, which the model needs as well; it is not built yet, and the lag was
    not fitted on these records, whose streams the bench does not keep.
+
+Stage-2 lag that moves with temperature
+   ``stage2_lag`` (commit 8dfa7ec) reads the mean delay from the state to the ring phase as
+   31.8, 28.1 and 36.9 ns at tt, ss_cold and ff_hot, 30.6 to 32.6 ns on the five mismatch
+   samples at tt, and 26.8 ns (fast_cold) to 39.9 ns (slow_hot) at the crossings. A fixed
+   alignment holds only 3.1 ns either side, so the CI corners already miss by 4.4 ns. Scratch
+   decks with probes split the lag at tt into the attenuator (2.3 ns), the trim mirrors' PMOS
+   diode nodes (14.4 ns on IINP, 17.8 ns on IINN, each node carrying about 436 unit gates), the
+   subtracted NMOS mirror (about 7 ns of node delay, half of which each ring sees), the tail
+   node and ring (3.5 and 6.4 ns) and the restorer (4.2 and 4.6 ns). From fast_cold to slow_hot
+   the diode nodes move 5.8 ns, the tail node and ring 4.0 ns and the attenuator 1.3 ns. Three
+   changes were tried on the merged extraction with the lag sequence rerun at fast_cold, tt and
+   slow_hot: mirror units of L 1 um in place of 2 um with the NMOS mirror at W 2 um, L 2 um
+   (18.9, 22.9 and 29.1 ns, 10.2 ns apart), the diode current doubled by a common-mode sink on
+   each side (20.9, 24.9 and 31.2 ns), and both (15.3, 18.4 and 23.3 ns, 8.0 ns apart). None
+   holds 6.2 ns, the first halves the unit area that sets the trim's matching, and the second
+   costs about 86 uA, so no circuit was changed. The tail node and ring still move about 5 ns
+   once the mirrors are fast, so a lag that holds the alignment's window needs the mirror bias
+   to follow temperature as well as faster mirrors. ``stage2_lag_alignment`` and the DC
+   alignment rows stay listed with these figures.
+
+Ring cubic from the conversion record
+   The model bench first fitted each ring's centre and cubic to its edges in the calibration's
+   conversion record, with the state delayed by the measured lag. At tt that gave square and
+   cubic terms of 0.015 and 0.050 for ring P and -0.075 and 0.059 for ring N, and the model read
+   65.8 dB with the nonlinearity alone, against 0.014% of span from ``linearity``. The path from
+   the state to the ring is a low-pass and not a pure delay, and the fit loaded the dynamic error
+   of every DAC edge into the polynomial. The bench now fits the cubic to five held states (-1.875
+   to +1.875 units, the linearity sweep's own sequence), which gave -0.028 and 0.0002 for both
+   rings and 80.0 dB with the nonlinearity alone (``signoff sim model`` at tt on the tree of commit c107a59).
 
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
