@@ -493,10 +493,18 @@ def conversion_run(core, differential, frequency, fs1_cycles, edges=True, max_st
     # each XOR bit reports the ring's sampled change over one interval, so a
     # phase shorter than a CLK period loses two crossings
     missed = None
+    rate = None
     if edges:
         missed = max((measure.missed_edges(data["time"], data[ring], core.vdd / 2, bounds, bits)
                       for ring, bits in (("rp", y2p), ("rn", y2n))), key=abs)
-    return y1, y2p, y2n, idd, float(np.max(np.abs(state))), states, -y1, missed
+
+        # y2P - y2N density over the last 512 intervals from the ring crossings
+        # themselves, without the one-count steps of the XOR stream's ends
+        start, stop = bounds[-DENSITY_INTERVALS - 1], bounds[-1]
+        rate = CLOCK_PERIOD * (
+            measure.crossing_rate(data["time"], data["rp"], core.vdd / 2, start, stop)
+            - measure.crossing_rate(data["time"], data["rn"], core.vdd / 2, start, stop))
+    return y1, y2p, y2n, idd, float(np.max(np.abs(state))), states, -y1, missed, rate
 
 
 def interval_states(core, data, starts):
@@ -504,6 +512,9 @@ def interval_states(core, data, starts):
     state = data["outp"] - data["outn"]
     return np.interp(starts, data["time"], state)
 
+
+# the DC benches' pulse density is read over the last 64 fs1 periods
+DENSITY_INTERVALS = 512
 
 RECORD_LEVEL_FS = 0.25
 # 120 intervals after the first period, for 17 unknowns of the regression
@@ -762,7 +773,7 @@ def main():
     # At a 500 ps step limit the DAC edges scatter by 11 to 26 ps rms, more
     # than the 10 ps clock jitter allowed, so the long record takes 200 ps.
     step = MAX_STEP if args.bench == "long_record" else COARSE_STEP
-    y1, y2p, y2n, idd, swing, record, drive, missed = conversion_run(
+    y1, y2p, y2n, idd, swing, record, drive, missed, rate = conversion_run(
         core, level_fs * FULL_SCALE_V, frequency, periods, edges=not sampled, max_step=step)
     if args.bench == "long_record":
         # keep the streams in the run folder for the figures made after the run
@@ -799,13 +810,15 @@ def main():
             decimated[-64:], 1 / 64, level_fs)
     else:
         figures["error_pct_fs"] = dsp.dc_error_pct_fs(decimated, level_fs)
-        figures["density"] = float(np.mean(y2p[-512:]) - np.mean(y2n[-512:]))
+        figures["density"] = float(np.mean(y2p[-DENSITY_INTERVALS:])
+                                   - np.mean(y2n[-DENSITY_INTERVALS:]))
         if not sampled:
             # pulse density in % of its full scale, one pulse per CLK cycle
             taps, _ = measure.conversion_response(record, drive)
             params = run_parameters(core, code, split, states, figures["conversion_unit_v"], taps)
+            figures["density_rings"] = rate
             figures["density_model"] = model.dc_density(params, level_fs, code, split)
-            figures["density_error_pct_fs"] = 100 * (figures["density_model"] - figures["density"])
+            figures["density_error_pct_fs"] = 100 * (figures["density_model"] - rate)
         figures["y1_mean"] = float(np.mean(y1[-512:]))
     if not sampled:
         if args.bench in ("dc_pos", "dc_neg"):

@@ -353,3 +353,21 @@ def phase_delay(time, state, edges, low=-25e-9, high=100e-9, step=0.5e-9, skip=N
     residual, gain = fit(tau)
     return float(tau), float(gain), residual
 
+
+
+def crossing_rate(time, values, threshold, start, stop):
+    """Threshold crossings per second over [start, stop], with fractional ends.
+
+    The crossing count is taken as rising by one at each crossing and
+    linearly between them, so a window that cuts a half period counts its
+    part of it. A ring's XOR stream gives one pulse for each crossing, so
+    this is its pulse rate without the record's end quantization.
+    """
+    crossings, _ = _crossings(time, values, threshold)
+    if not start < stop:
+        raise ValueError("empty window")
+    if crossings.size < 3 or crossings[0] > start or crossings[-1] < stop:
+        raise ValueError("the crossings do not span the window")
+    index = np.arange(crossings.size, dtype=float)
+    counted = np.interp([start, stop], crossings, index)
+    return float((counted[1] - counted[0]) / (stop - start))

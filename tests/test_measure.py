@@ -308,3 +308,31 @@ def test_phase_delay_skip_needs_edges_either_side():
         measure.phase_delay(time, state, edges, skip=(0, 600e-9))
     with pytest.raises(ValueError):
         measure.phase_delay(time, state, edges, skip=(600e-9, 500e-9))
+
+
+def test_crossing_rate_of_a_square_wave():
+    time = np.linspace(0, 1e-6, 200001)
+    values = np.sign(np.sin(2 * np.pi * 20e6 * time + 0.3))
+    # two crossings a period, whatever the window's phase
+    for start, stop in ((0.1e-6, 0.9e-6), (0.1234e-6, 0.8765e-6)):
+        rate = measure.crossing_rate(time, values, 0.0, start, stop)
+        assert rate == pytest.approx(40e6, rel=1e-3)
+
+
+def test_crossing_rate_follows_a_faster_wave():
+    time = np.linspace(0, 1e-6, 200001)
+    slow = np.sign(np.sin(2 * np.pi * 10e6 * time + 0.3))
+    fast = np.sign(np.sin(2 * np.pi * 20e6 * time + 0.3))
+    assert (measure.crossing_rate(time, fast, 0.0, 0.1e-6, 0.9e-6)
+            == pytest.approx(2 * measure.crossing_rate(time, slow, 0.0, 0.1e-6, 0.9e-6), rel=2e-3))
+
+
+def test_crossing_rate_needs_crossings_around_the_window():
+    time = np.linspace(0, 1e-6, 20001)
+    values = np.sign(np.sin(2 * np.pi * 20e6 * time + 0.3))
+    with pytest.raises(ValueError):
+        measure.crossing_rate(time, values, 0.0, 0.0, 0.9e-6)
+    with pytest.raises(ValueError):
+        measure.crossing_rate(time, np.ones_like(time), 0.0, 0.1e-6, 0.9e-6)
+    with pytest.raises(ValueError):
+        measure.crossing_rate(time, values, 0.0, 0.5e-6, 0.4e-6)

@@ -28,10 +28,26 @@ CLK (fs2) - Johnson divider /8 - CLK1, retime enable
 With y1 the DAC state (+1 or -1) in each fs2 interval and y2P, y2N the XOR bits of the same
 interval, the output in DAC units (full scale 0.8) is
 
-    y[m] = 1/2 (y1[m] + y1[m-1]) + (8 / 0.375) ((y2P[m] - y2N[m]) - (y2P[m-1] - y2N[m-1]))
+    a[m] = sum over k of A_k y1[m - k]
+    y[m] = 1/2 (a[m] + a[m-1]) + (8 / 0.375) ((y2P[m] - y2N[m]) - (y2P[m-1] - y2N[m-1]))
 
-where 0.375 is the target change of the y2P - y2N density per state unit. Every mean, fit or
-spectrum is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
+where 0.375 is the target change of the y2P - y2N density per state unit. A(z) is the alignment,
+a fixed FIR at fs2 whose taps sum to one. It carries y1 through the integrator's response to a
+DAC step and through stage 2's lag from the state to the ring outputs, so that the first term
+lines up with what the rings saw. The taps are the same at every corner:
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| A_k | 0 | 0 | 0.0558 | 0.4624 | 0.5342 | -0.0515 | -0.0009 |
+
+They are the stage-1 response (0.1394, 0.9469, -0.0848, -0.0015 of a step in the interval of the
+DAC edge and the three after it, the mean of the calibration sequence's conversion records at tt,
+ss_cold and ff_hot) followed by a 32.5 ns lag (2.6 CLK periods, linearly interpolated), the middle
+of what `stage2_lag` reads at the CI corners (`fanmash/dsp.py`). With ideal parts A(z) = 1. The
+intervals are bounded by the rising CLK edges: y1[m] is the retimed decision that holds from edge
+m - 1 to edge m, and y2P[m], y2N[m] are the XOR outputs that hold from edge m to edge m + 1 and
+report whether each ring's sampled level changed between edges m - 1 and m. Every mean, fit or spectrum
+is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
@@ -121,15 +137,17 @@ planted faults are not built yet. All of these stand in `signoff/pending` with t
 
 | Bench | Circuit | What it prints |
 |---|---|---|
-| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
+| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N over the last 512 intervals), `density_rings` (the same from the ring crossings, without the one-count steps at the window's ends), `density_model` and `density_error_pct_fs` (the model's density on the run's own ring centres, gains, unit and stage-1 response, less `density_rings`, in % of one pulse per CLK cycle), `alignment_error_periods` (the lag that the record's stage-2 term follows behind the recorded state, less the alignment's), `response_0` to `response_3` (stage-1 response), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
 | `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs`, `swing_peak_units` (peak state in the calibration level's unit) |
-| `calibration` | feedback and ring path | trim search, then a 16-period conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side |
-| `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz` |
+| `calibration` | feedback and ring path | trim search, then a 16-period conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side, `response_0` to `response_3` and `response_centroid` (share of a DAC step that lands in each fs2 interval from the step on) |
+| `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units, each measured over three periods of the slower ring: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz`, `phase_min_ns` |
 | `startup` | whole core | supplies and references ramp from zero in 1 us: `settle_us` until the integrator common mode is within 20 mV of VCM and both rings run |
 | `ota_loop` | integrator with its DAC, attenuator and V-to-I, comparator and bias | differential and CMFB loop phase margins by double injection |
 | `noise` | the same | input-referred noise to 156.25 kHz at 125 C, with the resistor and OTA parts; an estimate from `.noise`, because ngspice has no periodic noise analysis |
 | `integrator_step` | feedback path with its loads | one calibration level: `overshoot_pct` and `settle_ns` after the drive ends, `sum_peak_mv` |
-| `long_record` | whole core, outside CI | 261 fs1 cycles at +0.4 FS: in-band cancellation of stage 1's error with the nominal and the best-fit coefficient |
+| `stage2_lag` | feedback and ring path | the search's first trial, then at the code it predicts the integrator in reset, one fs1 period of drive to level A and 56 cycles of hold: `lag_p_ns`, `lag_n_ns`, `lag_ns` (delay from the state to each ring's phase, fitted on the ring edges with the drive and 150 ns after it left out) and `lag_error_ns` against the alignment's 32.5 ns |
+| `model` | feedback and ring path, OTA loop, comparator and noise decks at the corner | the model on those parameters (each ring's centre, gain against code and cubic, the unit, level and stage-1 response, the lag, OTA gain, comparator offset, noise density, 10 ps jitter), calibrated by the same search and aligned by the fixed A(z): `sndr_db` and `sndr_TERM_db` with each term alone |
+| `long_record` | whole core, outside CI | 261 fs1 cycles at +0.4 FS at a 200 ps step: cancellation of stage 1's in-band error in one bin and over every bin to fs1/32 (`cancellation_bins_db`) with its parts in phase and in quadrature, the alignment error, and the same figures from the model on the record's length and the run's own parameters (`model_...`) |
 | `model_ideal` | the model with ideal parts, no simulator | SNDR at fs2/fs1 = 4 to 64 for a = 1 and a = 2 with its closed-form value, `slope_a1_db_dec`, `slope_a2_db_dec` and `slope_error_a1_db_dec`, `slope_error_a2_db_dec` (model less closed form) |
 
 The trim search runs the calibration's own sequence on counted level differences. Each trial
