@@ -270,3 +270,100 @@ was shown on a run, and the fix was checked on the bench that the last column na
        ``stage2_edges_neg``, which count the crossings of each ring output that its XOR stream
        does not show in the DC records (``tests/test_measure.py`` for both measurements); the DC
        rows.
+
+Review of the extracted design
+------------------------------
+
+The design with the VCO core drawn and extracted was run from a clean clone: ``ota_loop`` at the
+three corners, ``dc_pos`` at tt and ``long_record`` at the three corners with the conversion's
+waveforms saved, at tt also with a 200 ps step limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T12
+     - Stage 2 lags the state by 33 to 36 ns (2.6 to 2.9 CLK periods) in the long records, and
+       the records cancel only 24 to 26 dB of stage 1's in-band error against 50.7 dB on the
+       ideal model.
+     - serious
+     - The recombination carries y1 through a fixed alignment A(z) (README, Recombination).
+       ``stage2_lag`` measures the lag at every corner and sample: 31.8, 28.1 and 36.9 ns at
+       tt, ss_cold and ff_hot, 30.6 to 32.6 ns on the samples and 26.8 to 39.9 ns at the
+       crossings (commit 8dfa7ec). That moves more than a fixed alignment can follow, and three
+       mirror changes tried on the extraction did not bring it within the window, so the row is
+       listed (``doc/failures.rst``, Stage-2 lag that moves with temperature).
+     - ``stage2_lag_alignment`` and ``stage2_lag_alignment_mismatch``; ``alignment_dc_pos`` and
+       ``alignment_dc_neg`` from the DC records; ``tests/test_stage2_lag.py`` runs the bench's
+       fit on a deck with a known lag.
+   * - T13
+     - Stage 1's state lands late after each DAC edge, and an ideal stage 2 on the recorded
+       state cancels only 37 to 38 dB with the plain recombination.
+     - serious
+     - The stage-1 response is part of A(z). The calibration bench and the DC benches print the
+       response taps of their conversion records (``response_0`` to ``response_3``, centroid
+       0.76, 0.80 and 0.76 CLK periods at tt, ss_cold and ff_hot), and the model carries the
+       corner's own taps.
+     - ``calibration`` at every corner; ``tests/test_unit.py`` for the taps.
+   * - T14
+     - The long-record figure was one Blackman bin, which two fitted parameters can null.
+     - moderate
+     - The long record also prints the cancellation over every bin to fs1/32, split into the
+       parts in phase and in quadrature with stage 1's error.
+     - ``make long-record``; ``tests/test_alignment.py``.
+   * - T15
+     - ``vco_linearity_drawn`` is held to the schematic, because the V-to-I in its bench is not
+       drawn.
+     - moderate
+     - Not repaired here: the V-to-I layout is a later part, and the row stays listed.
+     - ``signoff/pending``.
+
+Review of the alignment change
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A1
+     - With each corner's own response and lag the ss_cold record still cancelled only 39 dB, a
+       74 dB term.
+     - serious
+     - The long records print the residual over every bin to fs1/32 with its in-phase and
+       quadrature parts, and must cancel 43 dB at every corner.
+     - ``make long-record`` at tt, ss_cold and ff_hot (README, Results). The two calibration
+       crossings were not run.
+   * - A2
+     - No CI figure saw an alignment error: unaligned, the DC mean stays within 1% FS.
+     - serious
+     - The lag and the stage-1 response come from block benches at every corner, the model
+       applies the fixed A(z) to them, and the DC benches print the whole core's alignment error.
+     - ``stage2_lag_alignment``, ``sndr`` at three corners, ``alignment_dc_pos`` and
+       ``alignment_dc_neg``.
+   * - A3
+     - Rcal opens while the last edge's tail still lands, which a lag model puts at 0.3 to 0.5%
+       of the level.
+     - not shown
+     - None: the measured level sits within 0.12% of the conversion unit at the CI corners.
+     - ``level_to_unit`` and ``level_to_unit_mismatch``.
+   * - A4
+     - The stage-1 response raises the peak state to about 1.83 to 1.88 units.
+     - moderate
+     - OTA swing and V-to-I linearity are held over +-1.9 units.
+     - ``swing_peak_units`` in the DC benches; ``linearity`` to +-1.875 units.
+   * - A5
+     - The SNDR sum counted one of three 86 dB terms, and the alignment row did not follow the
+       leak's square law.
+     - moderate
+     - Alignment held to a quarter CLK period; the model prints its term-by-term breakdown.
+     - ``model`` prints ``sndr_TERM_db`` for each term alone at every corner.

@@ -195,23 +195,32 @@ DC pulse density of y2P - y2N from `model.dc_density`.
 
 An SNDR run records 65536 fs1 periods (6.55 ms) of a -6 dBFS sine at 19.99 kHz and takes about
 1 s of CPU time. With ideal parts the model reads 78.3 dB at fs2 = 80 MHz and a = 2, against 80.8 dB
-from the closed form, because the rings' quantization error is not quite white in band. With every
-term at the tt values of `model.plausible_tt()` it reads 76.3 dB. The table gives each term alone
-(model, `model.breakdown(model.plausible_tt())` on commit 7bd5421).
+from the closed form, because the rings' quantization error is not quite white in band.
 
-| Term alone (tt values) | SNDR (dB) |
-|---|---|
-| none | 78.26 |
-| ring gain 0.29% above target at r = 1, trimmed by the search | 79.88 |
-| cubic bend, 0.05% of span over +-1.875 units | 79.02 |
-| OTA gain 76 dB | 77.85 |
-| comparator offset 5 mV | 78.17 |
-| input noise 30 uVrms in 156.25 kHz | 76.97 |
-| clock jitter 10 ps rms | 76.50 |
-| level 0.1% above the unit | 78.75 |
-| stage-1 response 0.13, 0.94, -0.05 scaled to sum to one, aligned | 78.96 |
-| stage-2 lag 33 ns, aligned for 33 ns | 78.48 |
-| all | 76.26 |
+The `model` bench takes every parameter from block simulations at the corner, all on the
+extracted VCO core and the schematics of the other blocks: each ring's centre, gain at code 0
+and at the code that the search predicts, and cubic over five held states from -1.875 to +1.875
+units; the conversion unit, the level against it and the stage-1 response from a conversion
+record; the lag from the `stage2_lag` transient; the OTA's DC gain from `ota_loop`, the comparator's
+offset from `comparator`, the input-referred noise from `noise` at the corner's temperature, and
+10 ps rms of clock jitter. The model is then calibrated by the transistors' search and recombined
+with the fixed A(z), while its stage 2 runs with the corner's own response and lag. The table
+gives its SNDR with each term alone and with all of them (model, `signoff sim signoff/fanmash.toml
+model --corner tt,ss_cold,ff_hot` on the tree of commit 4bb2e94).
+
+| Term alone | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none | 78.26 | 78.26 | 78.26 |
+| ring centres and gains against code, trimmed by the search | 80.28 | 80.57 | 80.18 |
+| ring cubics | 79.99 | 81.16 | 80.46 |
+| OTA gain (88.3, 89.7 and 79.2 dB) | 77.83 | 78.79 | 78.28 |
+| comparator offset | 78.26 | 78.26 | 78.26 |
+| input noise (24.5, 22.4 and 27.6 uVrms) | 77.48 | 77.47 | 76.85 |
+| clock jitter 10 ps rms | 76.50 | 76.50 | 76.50 |
+| level against the unit (-0.03, +0.01 and -0.13%) | 79.61 | 78.56 | 78.85 |
+| stage-1 response, aligned by the fixed A(z) | 79.46 | 79.14 | 78.75 |
+| stage-2 lag (31.8, 28.1 and 36.9 ns against 32.5), aligned by the fixed A(z) | 78.58 | 77.85 | 78.18 |
+| all (`sndr_db`) | 77.09 | 76.33 | 76.70 |
 
 The figures move by about 1 dB from one tone to the next, because the rings' quantization error
 is tonal; a term whose figure lies above the ideal one has broken up a tone. The closed form
@@ -221,7 +230,10 @@ At a = 1 the rings stop or fold wherever the state passes 4/3 units, and the cou
 lose are taken over stage 1's own state. The sweep (`model_ideal`) drives 0.85 FS near
 fs1/128, where a = 1 overloads on most sine peaks. Its slope falls to about 6 dB/dec there,
 against 20 dB/dec in section 4 of Maezawa et al., because the mean counts lost stay in band at every
-fs2/fs1.
+fs2/fs1. `signoff sim signoff/fanmash.toml model_ideal` on commit 7bd5421 read slopes of 5.73 and
+30.44 dB/dec for a = 1 and a = 2 against 5.92 and 30.00 dB/dec from the closed form (model). The
+overload part of the closed form is evaluated over the model's own stage-1 state, not in closed
+form, so the a = 1 row compares the model's rings with a count of what they lose.
 
 ## Using it
 
