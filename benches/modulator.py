@@ -498,9 +498,10 @@ def conversion_run(core, differential, frequency, fs1_cycles, edges=True, max_st
         missed = max((measure.missed_edges(data["time"], data[ring], core.vdd / 2, bounds, bits)
                       for ring, bits in (("rp", y2p), ("rn", y2n))), key=abs)
 
-        # y2P - y2N density over the last 512 intervals from the ring crossings
-        # themselves, without the one-count steps of the XOR stream's ends
-        start, stop = bounds[-DENSITY_INTERVALS - 1], bounds[-1]
+        # y2P - y2N density over 512 intervals from the ring crossings themselves,
+        # without the one-count steps of the XOR stream's ends; the window ends
+        # 16 intervals early, so that a ring down to 4 MHz crosses after it
+        start, stop = bounds[-DENSITY_INTERVALS - 17], bounds[-17]
         rate = CLOCK_PERIOD * (
             measure.crossing_rate(data["time"], data["rp"], core.vdd / 2, start, stop)
             - measure.crossing_rate(data["time"], data["rn"], core.vdd / 2, start, stop))
