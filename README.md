@@ -137,7 +137,7 @@ planted faults are not built yet. All of these stand in `signoff/pending` with t
 
 | Bench | Circuit | What it prints |
 |---|---|---|
-| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N over the last 512 intervals), `density_rings` (the same from the ring crossings, without the one-count steps at the window's ends), `density_model` and `density_error_pct_fs` (the model's density on the run's own ring centres, gains, unit and stage-1 response, less `density_rings`, in % of one pulse per CLK cycle), `alignment_error_periods` (the lag that the record's stage-2 term follows behind the recorded state, less the alignment's), `response_0` to `response_3` (stage-1 response), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
+| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N over the last 512 intervals), `density_rings` (the same from the ring crossings over 512 intervals that end 16 before the record, without the XOR stream's one-count steps at the window's ends), `density_model` and `density_error_pct_fs` (the model's density on the run's own ring centres, gains, unit and stage-1 response, less `density_rings`, in % of one pulse per CLK cycle), `alignment_error_periods` (the lag that the record's stage-2 term follows behind the recorded state, less the alignment's), `response_0` to `response_3` (stage-1 response), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
 | `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs`, `swing_peak_units` (peak state in the calibration level's unit) |
 | `calibration` | feedback and ring path | trim search, then a 16-period conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side, `response_0` to `response_3` and `response_centroid` (share of a DAC step that lands in each fs2 interval from the step on) |
 | `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units, each measured over three periods of the slower ring: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz`, `phase_min_ns` |
