@@ -338,9 +338,21 @@ Stage-2 cancellation in the long records
    ff_hot, against 50.7 dB from the ideal model on the same record. The best-fit coefficient
    moved it by at most 0.02 dB, so the stage-2 gain is right and the residual is in time: the
    ideal model with the XOR streams one and two CLK periods late gives 37.0 and 30.5 dB (scratch
-   runs). The fix is to align the streams in the recombination for the measured lag from DAC
-   edge to ring frequency, which the model needs as well; it is not built yet, and the lag was
-   not fitted on these records, whose streams the bench does not keep.
+   runs). The recombination now aligns y1 for the stage-1 response and the lag (README,
+   Recombination). On the tree of commit 4bb2e94, at a 200 ps step, the same records cancel
+   49.1, 43.4 and 51.2 dB in one bin and 45.8, 42.4 and 39.8 dB over every bin to fs1/32. What is
+   left at ss_cold and ff_hot is in quadrature, the lag being 4 ns from the alignment's there
+   (Stage-2 lag that moves with temperature, above).
+
+Model against the long records
+   The model on each long record's length and parameters reads 39.0, 39.0 and 40.8 dB over
+   every bin to fs1/32, 6.8 and 3.4 dB below the transistors at tt and ss_cold and 1.0 dB above
+   at ff_hot. With the tt parameters, the rings' starting phases alone move the model's figure
+   from 34.8 to 39.5 dB, and 3.5 or 10 ps of clock jitter does not raise it (scratch runs of
+   ``model_record`` with other phases and seeds). Over five bins of 261 cycles the figure sits on
+   stage 2's own quantization tones, which the ideal rings make and the transistors' records
+   show less, so the model is missing whatever breaks up those tones on the transistors. Not
+   found yet; a longer record of both would tell a tone from a floor.
 
 Stage-2 lag that moves with temperature
    ``stage2_lag`` (commit 8dfa7ec) reads the mean delay from the state to the ring phase as

@@ -119,19 +119,33 @@ extraction and the planted layout fault pass, and the drawn row `vco_linearity_d
 the schematic until every block of its bench is drawn, and the V-to-I that drives the core is
 not.
 
-Outside CI, `make long-record` on commit 348f517 (extracted VCO core with the comparator
-restorer, every other block its schematic) recorded 261 fs1 cycles at +0.4 FS at each corner.
-Stage 2 cancelled 25.6, 18.3 and 25.1 dB of stage 1's in-band error at tt, ss_cold and ff_hot
-with the nominal coefficient, and the best-fit coefficient (0.998, 0.992 and 0.997 of nominal)
-gained at most 0.02 dB, so the residual is not a gain error. The ideal model gives 50.7 dB on the
-same record length, and 37.0 and 30.5 dB with stage 2 one and two CLK periods late (scratch runs
-of `fanmash/ideal.py` with the XOR streams delayed), so the residual fits stage 2's lag, which the recombination does not align
-for yet (`doc/failures.rst`); that was not tested on the transistor records. The earlier records
-(commit 96dd53d, 27 to 29 dB) ran with the former latch restorer, which lost ring edges.
+Outside CI, `make long-record` on the tree of commit 4bb2e94 (extracted VCO core, every other
+block its schematic, 200 ps step limit) recorded 261 fs1 cycles at +0.4 FS at each corner, and
+its figures read as follows with the fixed alignment. The model column runs `fanmash/model.py`
+on the same record length with the run's own ring centres and gains, unit, stage-1 response and
+the lag that the record's stage-2 term follows.
 
-The model's SNDR row and the pulse-density agreement, which need the model run with each
-corner's block parameters, the calibration logic and its flow, the datasheet and the remaining
-planted faults are not built yet. All of these stand in `signoff/pending` with their reasons.
+| Long record, +0.4 FS, 261 fs1 cycles | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cancellation of stage 1's in-band error, one Blackman bin (dB) | 49.1 | 43.4 | 51.2 |
+| The same over every bin to fs1/32 (dB, target 43) | 45.8 | 42.4 | 39.8 |
+| Part of the residual in phase with stage 1's error (dB) | 46.6 | 51.9 | 47.4 |
+| Part in quadrature (dB) | 53.6 | 42.9 | 40.7 |
+| Best-fit stage-2 coefficient over nominal, every bin | 0.998 | 0.999 | 1.004 |
+| Stage 2's lag less the alignment's (CLK periods) | -0.085 | -0.32 | +0.255 |
+| Model on the same record, every bin (dB) | 39.0 | 39.0 | 40.8 |
+
+Unaligned, the same streams cancel 25.4, 26.1 and 24.8 dB in one bin. The 43 dB target is missed
+at ss_cold and ff_hot, where the residual is mostly in quadrature: stage 2's lag there is 4 ns
+from the alignment's, the spread that `stage2_lag` shows (`doc/failures.rst`). The in-phase part,
+a gain or level error, lies 46.6 dB or more below stage 1's error at every corner. The model and
+the transistors agree within 3 dB only at ff_hot (-6.8, -3.4 and +1.0 dB): the model's five-bin
+figure moves from 34.8 to 39.5 dB with the rings' starting phases alone on the tt parameters
+(scratch runs), so on 261 cycles it sits on stage 2's own quantization tones, which the
+transistors' record does not show to the same degree (`doc/failures.rst`).
+
+The calibration logic and its flow, the datasheet and the logic's planted fault are not built
+yet. They stand in `signoff/pending` with the rows that are not met, each with its reason.
 
 ## Benches
 
