@@ -51,11 +51,14 @@ is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit 846f669 in
-a clean clone (the `.ci/run` of that commit) and names the bench that printed it; the table is
-made by reading that run's `build/signoff/fanmash/spec/values.csv`. The VCO core
-is its merged extraction in every bench that holds it, and every other block is its schematic.
-Mismatch rows draw fixed-seed samples at tt.
+The table below comes from the whole `signoff run signoff/fanmash.toml` of commit 846f669 in
+a clean clone (the `.ci/run` of that commit), made before the recombination aligned the streams,
+and names the bench that printed each figure; it was made by reading that run's
+`build/signoff/fanmash/spec/values.csv`. The VCO core is its merged extraction in every bench
+that holds it, and every other block is its schematic. Mismatch rows draw fixed-seed samples at
+tt. With the alignment, `signoff sim` of `dc_pos` and `dc_neg` on the tree of commit e7a5450 read
+DC means of +0.17, -0.16 and -0.24% FS at +0.4 FS and +0.14, -0.08 and -0.19% FS at -0.4 FS at
+tt, ss_cold and ff_hot (transistors), against -0.81 to +0.58% FS unaligned in the table.
 
 | Row (limit) | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
