@@ -384,6 +384,17 @@ Ring cubic from the conversion record
    to +1.875 units, the linearity sweep's own sequence), which gave -0.028 and 0.0002 for both
    rings and 80.0 dB with the nonlinearity alone (``signoff sim model`` at tt on the tree of commit c107a59).
 
+Pulse density at -0.4 FS
+   ``dc_neg`` on the tree of commit e7a5450 read the y2P - y2N density 1.74 and 1.71% FS further
+   from zero than the model's at tt and ss_cold (-0.01% FS at ff_hot), while ``dc_pos`` agreed
+   within 0.43% FS at every corner. The model's own 64-cycle density moves by up to 0.7% FS with
+   where its window starts (warm-ups of 4 to 12 fs1 periods at tt parameters, scratch runs of
+   ``model.dc_density``), and its 64- and 1024-period means differ by up to 0.8% FS, because a
+   first-order loop with a DC input carries slow limit cycles in its state. A 64-cycle window
+   therefore holds the model and the transistors apart by about the width of the +-0.5% FS row
+   even where both are right. The bench compares the transistors' window with the model's
+   1024-period mean; taking the model over the transistors' own window and start was not tried.
+
 Linearity sweep window
    The first sweep measured over 250 ns, which holds a single rising edge of a ring at 5.9 MHz
    at -1.875 units, and stopped. The sweep window is 36 CLK cycles, enough for two rising edges
