@@ -51,37 +51,43 @@ is taken after a sinc3 decimator by 8 (`fanmash/dsp.py`).
 
 ## Results
 
-The table below comes from the whole `signoff run signoff/fanmash.toml` of commit 846f669 in
-a clean clone (the `.ci/run` of that commit), made before the recombination aligned the streams,
-and names the bench that printed each figure; it was made by reading that run's
-`build/signoff/fanmash/spec/values.csv`. The VCO core is its merged extraction in every bench
-that holds it, and every other block is its schematic. Mismatch rows draw fixed-seed samples at
-tt. With the alignment, `signoff sim` of `dc_pos` and `dc_neg` on the tree of commit e7a5450 read
-DC means of +0.17, -0.16 and -0.24% FS at +0.4 FS and +0.14, -0.08 and -0.19% FS at -0.4 FS at
-tt, ss_cold and ff_hot (transistors), against -0.81 to +0.58% FS unaligned in the table.
+Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit 8dded00 in
+a clean clone (the `.ci/run` of that commit) and names the bench that printed it; the table is
+made by reading that run's `build/signoff/fanmash/spec/values.csv`. The VCO core is its merged
+extraction in every bench that holds it, every other block is its schematic, and the model rows
+come from the model on parameters that those benches simulate at the corner. Mismatch rows draw
+fixed-seed samples at tt. Rows marked listed stand in `signoff/pending`.
 
 | Row (limit) | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | -0.81 | -0.89 | -1.22 |
-| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | -0.27 | +0.58 | -0.60 |
-| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | -0.73, -1.14, -1.05 |  |  |
-| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +1.68 |  |  |
+| Model SNDR, -6 dBFS at 20 kHz in fs1/64 (at least 72 dB; stretch 76) | `model` | 77.08 | 76.47 | 76.77 |
+| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | +0.17 | +0.09 | -0.24 |
+| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | +0.22 | -0.08 | -0.19 |
+| DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | +0.33 | -0.16 | +0.17 |
+| Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | +0.04 |  |  |
+| Pulse density, model less transistors, +0.4 FS (+-0.5% FS) | `dc_pos` | -0.43 | +0.28 | -0.27 |
+| The same, -0.4 FS (+-0.5% FS, listed) | `dc_neg` | +1.74 | +1.77 | +1.45 |
 | Supply current, VDDA and VDDD (at most 2 mA) | `dc_pos` | 0.68 |  |  |
 | Stage-2 gain against the conversion unit at the kept code (+-0.8%) | `calibration` | -0.03 | -0.16 | +0.12 |
 | The same, 5 mismatch samples (+-0.8%) | `calibration` | -0.13, -0.14, +0.32, +0.19, -0.24 |  |  |
 | Untrimmed gain error at code 64 (reported) | `calibration` | +10.3 | -19.4 | +47.0 |
-| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.013 | 0.009 | 0.062 |
+| Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.014 | 0.012 | 0.059 |
 | OTA phase margin (at least 55 deg) | `ota_loop` | 77.0 | 69.4 | 65.5 |
 | CMFB phase margin (at least 45 deg) | `ota_loop` | 80.7 | 84.7 | 77.1 |
 | Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 29.3 | 30.9 | 27.6 |
 | Start-up after a supply ramp (at most 5 us) | `startup` | 1.49 | 1.62 | 1.39 |
+| Model slope less closed form, a = 1 and a = 2 (+-3 dB/dec) | `model_ideal` | -0.20, +0.44 |  |  |
 | Gain over 1.7 to 1.9 V, code kept (+-0.8%, project) | `calibration` | -0.40 | +0.36 | -0.71 |
 | Level against the conversion unit (+-0.3%, project) | `calibration` | -0.02 | +0.03 | -0.12 |
 | The same, 5 mismatch samples (+-0.3%, project) | `calibration` | -0.04, +0.01, -0.07, +0.03, -0.05 |  |  |
 | Stage-2 gain in the +0.4 FS record (+-0.8%, project) | `dc_pos` | +0.02 | -0.17 | +0.01 |
-| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | -0.03 | -0.22 | +0.03 |
-| Ring crossings missing from the XOR stream, +0.4 FS record (+-2, project) | `dc_pos` | 0 | 0 | 0 |
-| The same, -0.4 FS record (+-2, project) | `dc_neg` | 0 | 0 | 0 |
+| Stage-2 gain in the -0.4 FS record (+-0.8%, project) | `dc_neg` | +0.00 | -0.20 | +0.03 |
+| Stage-2 lag less the alignment's (+-3.125 ns, project, listed) | `stage2_lag` | -0.68 | -4.43 | +4.42 |
+| The same, 5 mismatch samples (+-3.125 ns, project) | `stage2_lag` | +0.10, -0.48, -1.87, -1.34, -0.62 |  |  |
+| Alignment error of the +0.4 FS record (+-0.25 CLK periods, project, listed) | `dc_pos` | -0.05 | -0.48 | +0.38 |
+| The same, -0.4 FS record (+-0.25 CLK periods, project, listed) | `dc_neg` | -0.02 | -0.46 | +0.18 |
+| Ring crossings missing from the XOR stream, +0.4 FS record (+-2, project) | `dc_pos` | +0 | +1 | +0 |
+| The same, -0.4 FS record (+-2, project) | `dc_neg` | +0 | +1 | +0 |
 | Kept code (8 to 119, project) | `calibration` | 55 | 87 | 33 |
 | The same, 5 mismatch samples (8 to 119, project) | `calibration` | 55, 54, 53, 54, 52 |  |  |
 | Slower ring at -1.875 units (at least 4 MHz, project) | `linearity` | 5.10 | 6.26 | 5.87 |
@@ -90,37 +96,25 @@ tt, ss_cold and ff_hot (transistors), against -0.81 to +0.58% FS unaligned in th
 | State overshoot after the drive (at most 10%, project) | `integrator_step` | 4.9 | 2.0 | 6.4 |
 | Settling to 0.1% after the drive (at most 60 ns, project) | `integrator_step` | 29.0 | 29.1 | 27.1 |
 
-That CI run ended `SIGNOFF OPEN fanmash`: every failing row is in `signoff/pending` (the model,
-the calibration logic and its flow). The kept codes are 55, 87 and 33 at tt, ss_cold and ff_hot,
-the conversion unit is 0.3874, 0.3162 and 0.4757 V, and the state peaked at 1.80 to 1.88 units in
-the DC records. The gain over supply at ff_hot (-0.71%) and the sine amplitude (+1.68% FS against
-+-2) are the rows with least margin. The sine amplitude read +0.30% FS in the CI run of 1ce37e2
-with the same netlists and the same code 55, and the DC means moved by up to 0.16% FS between the
-two runs. Only the search's earlier trials differed; the conversion's starting state, carried
-by stage 2's lag that the recombination does not align for yet, may account for it (not tested,
-`doc/failures.rst`). The DC means at +0.4 FS all read below zero, which fits the same lag. Every
-crossing of a ring output in the DC records shows in its XOR stream. The crossings of the ranges
-are in `doc/crossings.rst`.
+That CI run ended `SIGNOFF OPEN fanmash` and `SIGNOFF OPEN vco`: every failing row is in
+`signoff/pending`, and both planted circuit faults were caught. With the streams aligned, the DC
+means read -0.24 to +0.33% FS, against -1.22 to +0.58% FS in the unaligned CI run of 846f669. The
+rows that miss are the stage-2 lag against the alignment's 32.5 ns (-4.4 and +4.4 ns at ss_cold
+and ff_hot), the DC records' alignment error that follows from it, and the pulse-density agreement
+at -0.4 FS. The kept codes are 55, 87 and 33 at tt, ss_cold and ff_hot.
 
-The same CI run took 74 minutes 50 seconds of wall time on 8 cores with the machine otherwise
-idle (its own line reads 74 min), 10 seconds inside the 75-minute bound set for this work and
-far from the aim of 30 minutes, with 31207 s of bench CPU time in fanmash and 476 s in vco,
-which ran beside it. The longest bench run was `dc_pos` at ss_cold, 2115 s of CPU time; a
-whole-core DC or sine run takes 1469 to 2115 s, a calibration run 536 to 1593 s and a linearity
-run 1577 to 1643 s. The sine run starts only when `dc_pos` at ss_cold ends, because signoff runs
-the benches in the order of the specification's rows, and it ends the run. CI prints the CPU time
-of every bench run and its own wall time.
+The same CI run took 26 minutes 46 seconds of wall time on 8 cores with the machine otherwise
+idle, with 10179 s of bench CPU time in fanmash and 259 s in vco, which ran beside it. The longest
+bench run was `dc_neg` at ss_cold, 610 s of CPU time; a whole-core DC or sine run takes 497 to 610
+s, a model run 266 to 280 s, a `stage2_lag` run 64 to 73 s and a linearity run 278 to 282 s. CI
+prints the CPU time of every bench run and its own wall time.
 
 The drawn VCO core (`layout/fanmash_vco.tcl`) is DRC clean in the kit's KLayout deck and
 Magic's full rules and matches its schematic in LVS. `make layout` also writes its extraction
 with parallel devices merged (161 devices, against about 2850 MOS in a flat extraction), which
-every bench that holds the VCO simulates. Each ring's output comes from a comparator of ring
-node 1 against node 5, which holds it 46 to 51% high on the extracted core (a deck of the VCO and
-V-to-I alone, `doc/failures.rst`), so the quantizer's DFF and XOR see every edge. `signoff run signoff/vco.toml` ended `SIGNOFF OPEN vco` in the same CI: DRC, LVS,
-extraction and the planted layout fault pass, and the drawn row `vco_linearity_drawn` reads
-0.011, 0.049 and 0.059% of span on the schematic. It stays open, because signoff holds a row to
-the schematic until every block of its bench is drawn, and the V-to-I that drives the core is
-not.
+every bench that holds the VCO simulates. `signoff run signoff/vco.toml` passes DRC, LVS,
+extraction and the planted layout fault; its drawn row `vco_linearity_drawn` stays held to the
+schematic until the V-to-I that drives the core is drawn.
 
 Outside CI, `make long-record` on the tree of commit 4bb2e94 (extracted VCO core, every other
 block its schematic, 200 ps step limit) recorded 261 fs1 cycles at +0.4 FS at each corner, and
