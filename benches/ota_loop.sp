@@ -37,6 +37,11 @@ vdacen dac_en 0 {vdd}
 vdacclamp dac_clamp 0 0
 xdac vrefp vrefn vbuf dac_d dac_en dac_clamp dacp dacn vdda vss fanmash_dac
 
+* The phase logic's NOR latch has one state with P requested, but from a
+* zero start Newton fails at ff, 125 C with the resistors high, so the N and
+* C phases start off, as a transient from either state of the latch settles.
+.nodeset v(xdac.an)=0 v(xdac.ac)=0 v(xdac.fbn)=0 v(xdac.fbc)=0
+
 * integrator with its OTA gates opened for injection, on a supply of its own
 * so that the OTA's current can be read
 vddi vddi 0 {vdd}
@@ -75,8 +80,10 @@ cw_dacn dacn vss 5f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sump) v(sumn) v(gatep) v(gaten) v(vcm) v(xint.xota.vs) v(xint.xota.tail) v(xint.xota.sub) i(vinjp) i(vinjn) i(vddi)
+save v(vdda) v(outp) v(outn) v(sump) v(sumn) v(gatep) v(gaten) v(vcm) v(xint.xota.vs) v(xint.xota.tail) v(xint.xota.sub) i(vinjp) i(vinjn) i(vddi)
 op
+let supply = v(vdda)
+set supply = "$&supply"
 let tail = v(xint.xota.tail)
 let vdiff = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
@@ -100,16 +107,23 @@ end
 let ota_idd_ua = -1e6*ivdd
 echo "ota_idd_ua = $&ota_idd_ua"
 
-* differential loop gain
+* differential loop gain in each configuration of the integrator
+* The reset closes the loop through the switches alone, at a feedback factor
+* near one, where conversion divides it by C against the gate capacitance.
 alter lfbp 1e11
 alter lfbn 1e11
 set loop_start = 1
 set loop_stop = 1g
-source benches/loop_gain.ctl
-if loop_failed > 0
-  echo "ERROR: loop-gain measure failed"
-  quit 1
-end
+
+* conversion, with the OTA gain read from the same run
+set mode = conversion
+set in_on = 1
+set cal_on = 0
+set rst_on = 0
+set dac_on = 1
+set clamp_on = 0
+set pm_worst = 1000
+source benches/loop_mode.ctl
 let a0 = -1000
 let gbw = -1
 meas ac a0 find adb at=10
@@ -121,10 +135,50 @@ end
 let gbw_mhz = gbw/1e6
 let dc_gain_db = a0
 echo "loop peak $&tpk dB"
-echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_gain_db = $&dc_gain_db"
 echo "gbw_mhz = $&gbw_mhz"
+
+* calibration drive: Rcal and the DAC on the summing nodes
+set mode = drive
+set in_on = 0
+set cal_on = 1
+source benches/loop_mode.ctl
+
+* hold entry, far end of Rdac clamped to VCM
+set mode = clamp
+set cal_on = 0
+set dac_on = 0
+set clamp_on = 1
+source benches/loop_mode.ctl
+
+* hold, every switch open
+set mode = hold
+set clamp_on = 0
+source benches/loop_mode.ctl
+
+* integrator reset, DAC disabled
+set mode = reset
+set rst_on = 1
+source benches/loop_mode.ctl
+
+* reset with the DAC clamp, as while RST_N is low
+set mode = reset_clamp
+set clamp_on = 1
+source benches/loop_mode.ctl
+
+* worst configuration for the row; the rest in conversion again
+if $pm_worst > 999
+  echo "ERROR: no configuration measured"
+  quit 1
+end
+echo "worst margin in $mode_worst"
+echo "pm_deg = $pm_worst"
+set in_on = 1
+set rst_on = 0
+set dac_on = 1
+set clamp_on = 0
+source benches/switches.ctl
 
 * common-mode loop, from the OTA's VCM pin to the sensed average
 alter vcm acmag=1
