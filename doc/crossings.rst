@@ -60,12 +60,12 @@ Block benches
      - fast_cold
      - slow_rc_low
      - fast_rc_high
-   * - ``ota_loop`` pm_deg (at least 55)
-     - 83.4
-     - 65.3
-     - 69.9
-     - 75.7
-     - 80.8
+   * - ``ota_loop`` pm_deg, worst configuration (at least 55)
+     - 71.8
+     - **50.4**
+     - 55.3
+     - 63.9
+     - 68.1
    * - ``ota_loop`` cm_pm_deg (at least 45)
      - 79.9
      - 76.0
@@ -145,7 +145,11 @@ Block benches
      - 164.9, 20.0
      - 169.6, 20.2
 
-Every block bench meets its row at every crossing. The noise bench finds its operating point at
+The ``ota_loop`` margin is the worst of the integrator's configurations, read on commit 2111257
+(``signoff sim crossings/fanmash_crossings.toml ota_loop``). The worst is the reset at every
+crossing, and it misses the row at ``fast_hot_low`` as at ff_hot (Design failures, Margin lost
+in the integrator reset). In conversion alone the margin is 83.4, 65.3, 69.9, 75.7 and 80.8
+degrees. Every other block bench meets its row at every crossing. The noise bench finds its operating point at
 every crossing, ``fast_rc_high`` included (Noise at fast_rc_high, below). The DAC's edge charge,
 read by ``level_edge``, is above its 0.1% design target at ``slow_hot`` (0.13%) and at
 ``slow_rc_low`` (0.19%, against 0.04% before the CAL_R flop was cleared by INT_RST). The level

@@ -330,6 +330,12 @@ waveforms saved, at tt also with a 200 ps step limit.
        with end dummies and a common-centroid pair, and simulated from its merged extraction.
      - ``vco_linearity_drawn`` in ``signoff run signoff/vco.toml`` with DRC and LVS of both
        drawn blocks; every whole-core bench of ``signoff/fanmash.toml``.
+   * - T16
+     - In the integrator reset the OTA loop runs at a feedback factor near one: 51.0 degrees at
+       ff_hot against 55.
+     - moderate
+     - Not repaired: three repairs each worsened a listed row or the reset (listed).
+     - ``ota_loop`` in every configuration, 2111257.
 
 Review of the alignment change
 ------------------------------

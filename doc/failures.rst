@@ -87,6 +87,42 @@ Overshoot after the calibration drive
    to the output. The loop margin sets the recovery, not the first excursion: the first design
    gave 10.6% and 140 ns at tt on the same bench. This is open.
 
+Margin lost in the integrator reset
+   ``ota_loop`` once opened the loop in conversion only. Read in every configuration of the
+   integrator (commit 2111257), the reset gives 63.8, 60.5 and 51.0 degrees at tt, ss_cold and
+   ff_hot and 50.4 degrees at ``fast_hot_low``, against 65.5 degrees in conversion at ff_hot. The
+   closed reset switches tie each output to the opposite OTA gate, so the feedback factor is
+   near one where conversion divides it by C against the gate capacitance, and the switch,
+   sized like the input switch (86 um2 of channel), loads the output with its channel and the
+   gate capacitance. At 30 MHz and ff_hot the OTA's own phase reads -122 degrees in reset
+   against -110 in hold. Three repairs were tried, and each is left out:
+
+   1. A reset switch of a seventh the channel area (NMOS W 24 um, L 0.3 um, PMOS W 8 um, L 0.7
+      um, 590 Ohm at ss_cold) reads 58.0 degrees at ff_hot and 57.9 at ``fast_hot_low``, leaves
+      0.0012% of the previous level after the 8 reset cycles, and leaves ``integrator_step``,
+      ``level_edge``, ``noise`` and ``ota_start`` as they were. It moved the -0.4 FS pulse-density agreement from 1.75 to 2.92% FS at
+      ss_cold and from -0.07 to 2.23% FS at ff_hot. With the summing node's 10 fF wire
+      estimate moved by 0.01 fF, the old circuit reads 1.74 and 1.79 at ss_cold and the new
+      one 2.87, so the change, not rounding, worsens that listed row. Its long records (261
+      cycles, 200 ps step) cancel 46.7, 47.6 and 47.7 dB over every bin to fs1/32 at tt,
+      ss_cold and ff_hot, against 41.1, 37.7 and 44.7 dB for the present circuit in the same
+      runs, but the model on them reads 5.4 to 7.2 dB lower, against 1.1 to 2.0 dB.
+   2. Miller capacitors 21% larger (W and L 33 um) read 59.8 degrees at ff_hot, but cut the
+      conversion crossing from 23.9 to 20.4 MHz, moved the stage-1 response's centroid from
+      0.80 to 0.90 CLK period at tt, and read the pulse-density agreement at 1.01 and 2.41% FS
+      at +0.4 and -0.4 FS (worst corners), where the old circuit reads 0.40 to 0.71 and 1.74 to
+      1.79 under the perturbation above.
+   3. A res_high_po resistor in series with each present reset switch (1p41, L 4 um, about
+      1.2 kOhm) reads 55.8 and 55.5 degrees at ff_hot and ``fast_hot_low``, but leaves 0.11% of
+      the previous level at ss_cold after the 8 reset cycles, a level error above its 0.1%
+      design target (0.45% with L 5.3 um).
+
+   The pulse-density and alignment figures come from ``signoff sim`` of ``dc_pos``, ``dc_neg``
+   and ``stage2_lag`` at the three corners (first two repairs), the long records from
+   ``long_record`` at the three corners (first repair), each on the tree of 2111257 with the
+   change, the residuals from a scratch deck that resets a held level, and the margins from
+   ``ota_loop``. ``ota_phase_margin`` stays listed with 51.0 degrees at ff_hot.
+
 Comparator, DAC and bias
 ------------------------
 

@@ -251,7 +251,7 @@ each with its reason.
 | `calibration` | feedback and ring path | trim search, then a 16-period conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side, `response_0` to `response_3` and `response_centroid` (share of a DAC step that lands in each fs2 interval from the step on) |
 | `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units, each measured over three periods of the slower ring: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz`, `phase_min_ns` |
 | `startup` | whole core | supplies and references ramp from zero in 1 us: `settle_us` until the integrator common mode is within 20 mV of VCM and both rings run |
-| `ota_loop` | integrator with its DAC, attenuator and V-to-I, comparator and bias | differential and CMFB loop phase margins by double injection |
+| `ota_loop` | integrator with its DAC, attenuator and V-to-I, comparator and bias | differential loop margin by double injection in each configuration of the integrator (`pm_conversion_deg`, `pm_drive_deg`, `pm_clamp_deg`, `pm_hold_deg`, `pm_reset_deg`, `pm_reset_clamp_deg`) and the worst of them as `pm_deg`, the CMFB loop margin in conversion, the OTA's DC gain and current |
 | `noise` | the same | input-referred noise to 156.25 kHz at 125 C, with the resistor and OTA parts; an estimate from `.noise`, because ngspice has no periodic noise analysis |
 | `integrator_step` | feedback path with its loads | one calibration level: `overshoot_pct` and `settle_ns` after the drive ends, `sum_peak_mv` |
 | `stage2_lag` | feedback and ring path | the search's first trial, then at the code it predicts the integrator in reset, one fs1 period of drive to level A and 56 cycles of hold: `lag_p_ns`, `lag_n_ns`, `lag_ns` (delay from the state to each ring's phase, fitted on the ring edges with the drive and 150 ns after it left out) and `lag_error_ns` against the alignment's 32.5 ns |
