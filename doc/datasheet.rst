@@ -120,13 +120,19 @@ the same CI run.
      - 75.9 dB
      - model on the corner's block parameters
    * - DC error after sinc3 (limit +-2% FS)
-     - +0.4 FS, 64 fs1 cycles
+     - +0.4 FS, last 64 of 67 fs1 cycles after release, one window
      - +0.09% FS
      - -0.32% FS
      - -0.24% FS
      - schematic, VCO extracted
+   * - DC error after sinc3, spread over window starts (limit +-2% FS)
+     - +0.4 FS, each of the 198 windows of 64 fs1 cycles in a 261-cycle record
+     - -0.46 to +0.41% FS
+     - -0.49 to +0.28% FS
+     - -0.40 to +0.43% FS
+     - schematic, VCO extracted; ``long_record`` on the tree of 2111257, 200 ps step
    * - DC error after sinc3 (limit +-2% FS)
-     - -0.4 FS, 64 fs1 cycles
+     - -0.4 FS, last 64 of 67 fs1 cycles after release, one window
      - +0.14% FS
      - +0.09% FS
      - -0.35% FS
@@ -209,6 +215,12 @@ the same CI run.
      -
      -
      - routed layout, stock OpenROAD flow
+
+Each DC error row above reads one window, the one that the DC benches take. The mean of 64
+decimated outputs moves with where its window starts, because stage 1's limit cycle and stage 2's
+shaped noise do not average out in 64 fs1 cycles. Budget your DC accuracy from the spread over
+window starts, not from the single window. At +0.4 FS every window of the long records lies within
+the specification's +-2% FS. The spread at -0.4 FS has not been measured.
 
 Four figures of that run miss their rows and are listed in the project's pending list. At -0.4 FS
 the model's stage-2 pulse density reads 1.74 and 1.75% FS above the transistors' at tt and ss_cold

@@ -108,7 +108,8 @@ CLK periods, because its synchroniser samples it on CLK.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/fanmash.toml` of commit e5aee6f in
+Every figure below but the window spread, which names its own run, comes from the whole
+`signoff run signoff/fanmash.toml` of commit e5aee6f in
 a clean clone (the `.ci/run` of that commit, with the VCO trim switches at L = 1 um, the CAL_R
 flop cleared by INT_RST and the merged extraction's capacitors in a fixed order) and names the
 bench that printed it; the table is made by reading that run's
@@ -121,8 +122,9 @@ The calibration logic's rows come from its RTL in Icarus (`cal_rtl`) and from it
 | Row (limit) | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Model SNDR, -6 dBFS at 20 kHz in fs1/64 (at least 72 dB; stretch 76) | `model` | 76.27 | 76.58 | 75.93 |
-| DC mean at +0.4 FS (+-2% FS) | `dc_pos` | +0.09 | -0.32 | -0.24 |
-| DC mean at -0.4 FS (+-2% FS) | `dc_neg` | +0.14 | +0.09 | -0.35 |
+| DC mean at +0.4 FS, last 64 of 67 fs1 cycles after release, one window (+-2% FS) | `dc_pos` | +0.09 | -0.32 | -0.24 |
+| The same, each of the 198 windows of 64 fs1 cycles in a 261-cycle record (`long_record` on the tree of 2111257, 200 ps step) | `long_record` | -0.46 to +0.41 | -0.49 to +0.28 | -0.40 to +0.43 |
+| DC mean at -0.4 FS, last 64 of 67 fs1 cycles after release, one window (+-2% FS) | `dc_neg` | +0.14 | +0.09 | -0.35 |
 | DC mean at +0.4 FS, 3 mismatch samples (+-2% FS) | `dc_pos` | +0.01, -0.07, -0.07 | | |
 | Sine amplitude at 0.4 FS, fs1/64 (+-2% FS) | `sine` | -0.27 | | |
 | Pulse density, model less transistors, +0.4 FS (+-0.5% FS, listed) | `dc_pos` | -0.44 | -0.71 | -0.38 |
@@ -246,7 +248,7 @@ each with its reason.
 
 | Bench | Circuit | What it prints |
 |---|---|---|
-| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 64 fs1 cycles: `error_pct_fs` after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N over the last 512 intervals), `density_rings` (the same from the ring crossings over 512 intervals that end 16 before the record, without the XOR stream's one-count steps at the window's ends), `density_model` and `density_error_pct_fs` (the model's density on the run's own ring centres, gains, unit and stage-1 response, less `density_rings`, in % of one pulse per CLK cycle), `alignment_error_periods` (the lag that the record's stage-2 term follows behind the recorded state, less the alignment's), `response_0` to `response_3` (stage-1 response), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
+| `dc_pos`, `dc_neg` | whole core | trim search, then +-0.4 FS for 67 fs1 cycles after 4 of warm-up: `error_pct_fs`, the mean of the last 64 outputs after sinc3, `gain_error_pct` (stage-2 gain against the record's own conversion unit), `conversion_unit_v`, `level_error_pct`, `idd_ma` (VDDA and VDDD), `swing_peak_units` (peak state in the record's own unit), `density` (y2P - y2N over the last 512 intervals), `density_rings` (the same from the ring crossings over 512 intervals that end 16 before the record, without the XOR stream's one-count steps at the window's ends), `density_model` and `density_error_pct_fs` (the model's density on the run's own ring centres, gains, unit and stage-1 response, less `density_rings`, in % of one pulse per CLK cycle), `alignment_error_periods` (the lag that the record's stage-2 term follows behind the recorded state, less the alignment's), `response_0` to `response_3` (stage-1 response), `xor_missed_edges` (crossings of a ring output in the record less the ones of its XOR stream, the larger of the two rings) |
 | `sine` | whole core | trim search, then 0.4 FS at fs1/64: `amplitude_error_pct_fs`, `swing_peak_units` (peak state in the calibration level's unit) |
 | `calibration` | feedback and ring path | trim search, then a 16-period conversion record at +0.25 FS: `gain_error_pct` (stage-2 gain at the kept code against the conversion unit), `level_error_pct` (level against the unit), `count_error_pct` (counts against their target), `untrimmed_error_pct` at code 64, `gain_error_supply_pct` over 1.7 to 1.9 V with the code kept, drift 20 K either side, `response_0` to `response_3` and `response_centroid` (share of a DAC step that lands in each fs2 interval from the step on) |
 | `linearity` | feedback and ring path | trim search, then nine held states from -1.875 to +1.875 units, each measured over three periods of the slower ring: `deviation_pct_span` of fP - fN, each ring's own deviation, `fmin_mhz`, `fmax_mhz`, `phase_min_ns` |
