@@ -95,8 +95,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit e5aee6f (`signoff run
-signoff/fanmash.toml`) at its three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
+Every figure below but the DC window spread, which names its run, comes from the clean-clone CI
+run of commit 670408b (`signoff run signoff/fanmash.toml`), whose circuit is that of e5aee6f, at
+its three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.9 V, 125 C, low). The source column says whether
 a figure comes from the model, from the schematic with the VCO core's extracted layout, or from the
 calibration logic's routed layout. The whole-core benches still simulate the V-to-I from its
@@ -180,10 +181,10 @@ the same CI run.
      - 27.6 uVrms
      - schematic
    * - OTA phase margin (limit 55 deg)
-     - with its integrator loads
-     - 77.0 deg
-     - 69.4 deg
-     - 65.5 deg
+     - with its integrator loads, worst configuration (the reset)
+     - 63.8 deg
+     - 59.4 deg
+     - 51.0 deg
      - schematic
    * - Start-up after a supply ramp (limit 5 us)
      -
@@ -222,7 +223,9 @@ shaped noise do not average out in 64 fs1 cycles. Budget your DC accuracy from t
 window starts, not from the single window. At +0.4 FS every window of the long records lies within
 the specification's +-2% FS. The spread at -0.4 FS has not been measured.
 
-Four figures of that run miss their rows and are listed in the project's pending list. At -0.4 FS
+Five figures of that run miss their rows and are listed in the project's pending list. In the
+integrator reset, where the switches close the OTA loop at a feedback factor near one, the OTA
+phase margin reads 51.0 degrees at ff_hot against the specification's 55 (65.5 in conversion). At -0.4 FS
 the model's stage-2 pulse density reads 1.74 and 1.75% FS above the transistors' at tt and ss_cold
 against the specification's 0.5% FS, and at +0.4 FS 0.71% FS below them at ss_cold, a figure that
 rounding alone moved from +0.43 to -0.72% FS between two builds of one circuit. Stage 2's lag from

@@ -121,7 +121,8 @@ Margin lost in the integrator reset
    and ``stage2_lag`` at the three corners (first two repairs), the long records from
    ``long_record`` at the three corners (first repair), each on the tree of 2111257 with the
    change, the residuals from a scratch deck that resets a held level, and the margins from
-   ``ota_loop``. ``ota_phase_margin`` stays listed with 51.0 degrees at ff_hot.
+   ``ota_loop``. ``ota_phase_margin`` stays listed with 51.0 degrees at ff_hot, and the planted
+   fault that halves the Miller capacitors, which that row was to catch, stands listed with it.
 
 Comparator, DAC and bias
 ------------------------

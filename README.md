@@ -109,9 +109,9 @@ CLK periods, because its synchroniser samples it on CLK.
 ## Results
 
 Every figure below but the window spread, which names its own run, comes from the whole
-`signoff run signoff/fanmash.toml` of commit e5aee6f in
-a clean clone (the `.ci/run` of that commit, with the VCO trim switches at L = 1 um, the CAL_R
-flop cleared by INT_RST and the merged extraction's capacitors in a fixed order) and names the
+`signoff run signoff/fanmash.toml` of commit 670408b in a clean clone (the `.ci/run` of that
+commit; its circuit is that of e5aee6f, and every figure of that earlier run reads the same but
+the OTA phase margin, which the bench now reads in every configuration of the integrator) and names the
 bench that printed it; the table is made by reading that run's
 `build/signoff/fanmash/spec/values.csv`. The VCO core is its merged extraction in every
 bench that holds it, every other block is its schematic, and the model rows come from the model on
@@ -134,7 +134,7 @@ The calibration logic's rows come from its RTL in Icarus (`cal_rtl`) and from it
 | The same, 5 mismatch samples (+-0.8%) | `calibration` | +0.01, +0.11, +0.30, -0.30, +0.36 |  |  |
 | Untrimmed gain error at code 64 (reported) | `calibration` | +10.8 | -19.0 | +48.3 |
 | Linearity of fP - fN (at most 1.5% of span) | `linearity` | 0.032 | 0.015 | 0.023 |
-| OTA phase margin (at least 55 deg) | `ota_loop` | 77.0 | 69.4 | 65.5 |
+| OTA phase margin, worst configuration of the integrator (at least 55 deg, listed) | `ota_loop` | 63.8 | 59.4 | 51.0 |
 | CMFB phase margin (at least 45 deg) | `ota_loop` | 80.7 | 84.7 | 77.1 |
 | Stage-1 noise at 125 C, from .noise (at most 40 uVrms) | `noise` | 29.3 | 30.9 | 27.6 |
 | Start-up after a supply ramp (at most 5 us) | `startup` | 1.49 | 1.62 | 1.39 |
@@ -163,11 +163,13 @@ The calibration logic's rows come from its RTL in Icarus (`cal_rtl`) and from it
 | State overshoot after the drive (at most 10%, project) | `integrator_step` | 4.9 | 2.0 | 6.4 |
 | Settling to 0.1% after the drive (at most 60 ns, project) | `integrator_step` | 29.0 | 29.2 | 27.1 |
 
-That CI run failed on `agreement_pos` at ss_cold, which it is the first to miss, and which now
-stands in `signoff/pending`. Every other failing row of fanmash was listed there, the three planted
-faults (two in circuits, one in the calibration logic) were caught, and vco ended `SIGNOFF PASS
-vco`. The rows that miss are the stage-2 lag against the alignment's 32.5 ns (-3.95 and +5.29 ns
-at ss_cold and ff_hot), the DC records' alignment error that follows from it, and the
+That CI run failed on its planted OTA fault alone: `ota_miller_cap` halves the Miller capacitors
+to make `ota_phase_margin` fail, and that row already fails in the integrator reset, so the fault
+can catch nothing and now stands in `signoff/pending`. Every failing row of fanmash was listed
+there, the two other planted faults (one in a circuit, one in the calibration logic) were caught,
+and vco ended `SIGNOFF PASS vco`. The rows that miss are the OTA phase margin in the integrator
+reset (51.0 degrees at ff_hot), the stage-2 lag against the alignment's 32.5 ns (-3.95 and +5.29
+ns at ss_cold and ff_hot), the DC records' alignment error that follows from it, and the
 pulse-density agreement at -0.4 FS (tt and ss_cold) and at +0.4 FS (ss_cold). Before the merged
 extraction's capacitors were sorted, Magic wrote them in an order that changed from one build to
 the next, and two clean clones of the same circuit (the CI runs of 623e63c and 698f493) read
@@ -175,11 +177,12 @@ the next, and two clean clones of the same circuit (the CI runs of 623e63c and 6
 CLK period apart. Those rows' margins are smaller than what rounding alone moves
 (`doc/failures.rst`).
 
-The same CI run took 34 minutes 53 seconds of wall time on 8 cores with the machine otherwise
-idle, with 12476 s of bench CPU time in fanmash and 221 s in vco, which ran beside it. The longest
-bench run was `dc_neg` at ss_cold, 707 s of CPU time; a whole-core DC or sine run takes 564 to 707
-s, a model run 266 to 272 s, a `stage2_lag` run 65 to 75 s, a linearity run 324 to 377 s, a
-`cal_rtl` run 127 to 131 s and the `cal_flow` run 342 s. CI prints the CPU time of every bench run
+The same CI run took 39 minutes 31 seconds of wall time on 8 cores with the machine otherwise
+idle, with 15701 s of bench CPU time in fanmash and 244 s in vco, which ran beside it. The longest
+bench run was `dc_pos` at ss_cold, 966 s of CPU time; a whole-core DC or sine run takes 641 to 966
+s, a model run 361 to 427 s, a `stage2_lag` run 86 to 92 s, a linearity run 350 to 482 s, a
+`cal_rtl` run 129 to 149 s and the `cal_flow` run 418 s. The same circuit's run of e5aee6f took
+12476 s in fanmash on a machine of the same kind. CI prints the CPU time of every bench run
 and its own wall time.
 
 The drawn VCO core (`layout/fanmash_vco.tcl`) and V-to-I (`layout/fanmash_vtoi.tcl`) are DRC
